@@ -1,0 +1,42 @@
+# lux_adc build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/lux_adc.toml
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all core sar update test check convert clean
+
+all: core sar
+
+# Generated netlists are built under build/ and committed under spice/.
+# The sign-off compares the two, so run 'make update' after changing a generator or the RTL.
+core:
+	mkdir -p build/core
+	$(PYTHON) scripts/gen_fgcore.py build/core/lux_fgcore.spice
+
+sar:
+	mkdir -p build/sar
+	TMPDIR=/tmp yosys -q -s scripts/synth_sar.ys
+	$(PYTHON) scripts/sar_netlist.py build/sar/lux_sar.v $(CELL_SPICE) build/sar/lux_sar.spice
+
+update: all
+	cp build/core/lux_fgcore.spice spice/lux_fgcore.spice
+	cp build/sar/lux_sar.spice spice/lux_sar.spice
+
+# script tests, then the whole sign-off
+test:
+	$(PYTHON) -m pytest -q tests
+	mkdir -p build/sar
+	iverilog -g2012 -o build/sar/sar_tb.vvp rtl/lux_sar.sv tests/sar_tb.sv
+	vvp -n build/sar/sar_tb.vvp
+
+check: all test
+	$(SIGNOFF) run $(CONFIG)
+
+# the eight bench voltages at the typical corner
+convert: all
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+* lux_adc with the bench's supplies, bias, clock, reset and the host's registers
+.include $ROOT/spice/lux_adc.spice
+
+xadc vdd 0 vref ibias in clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 eoc lux_adc
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 100
+iibias vdd ibias 100n
+ribias vdd ibias 1g
+cibias ibias 0 1p
+
+* clock and reset
+* CLK rises at 50 us and every 100 us after; RST_N is released between two rising edges
+vclk clk_source 0 pulse(0 {vdd} 50u 5n 5n 49.995u 100u)
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 40u 0 40.005u {vdd})
+rrst rst_source rst_n 1k
+
+* the host's registers on D and EOC, on their own supply
+* Only their input load matters here, so their clock is held low and they never toggle.
+vhost host 0 {vdd}
+xhost0 0 d0 0 0 host host q0 sky130_fd_sc_hd__dfxtp_1
+xhost1 0 d1 0 0 host host q1 sky130_fd_sc_hd__dfxtp_1
+xhost2 0 d2 0 0 host host q2 sky130_fd_sc_hd__dfxtp_1
+xhost3 0 d3 0 0 host host q3 sky130_fd_sc_hd__dfxtp_1
+xhost4 0 d4 0 0 host host q4 sky130_fd_sc_hd__dfxtp_1
+xhost5 0 d5 0 0 host host q5 sky130_fd_sc_hd__dfxtp_1
+xhost6 0 d6 0 0 host host q6 sky130_fd_sc_hd__dfxtp_1
+xhost7 0 d7 0 0 host host q7 sky130_fd_sc_hd__dfxtp_1
+xhost8 0 eoc 0 0 host host q8 sky130_fd_sc_hd__dfxtp_1
+
+* step control for the kit's flip-flops
+* Their netlists carry no parasitics, so their inner nodes are a fraction of a femtofarad. The charge
+* tolerance must suit such nodes, and breakpoints 1 us, 100 ns, 10 ns and 1 ns ahead of every clock edge
+* shrink the step before the edge. Entering an edge straight from a long step, the integrator flips their
+* latches on the wrong edge.
+.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5
+vsteps steps 0 pulse(0 1 49u 0.9u 0.009u 0.09u 50u)
+rsteps steps 0 1meg
+
+* The StrongARM's SR stage has a balanced operating point half-way between the rails, so it starts set.
+.ic v(xadc.cmp)=0 v(xadc.cmpb)={vdd}
+
+.csparam vsupply={vdd}
+.save v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+.save v(xadc.rst_fg) v(xadc.vr) v(xadc.xcore.fga) v(xadc.xcore.fgd)

@@ -1,0 +1,95 @@
+lux_plate input plate settling across the range, switch overlap and plate drivers
+
+xplate sample halfn dacn dacn dacn dacn dacn dacn dacn dacn in pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
++ vref vdd 0 lux_plate
+
+* plate loads with the far plate held at VSS
+* Each is one cap_mim_m3_1 of the area of its 2 x 2 um units, so it matches their capacitance at nominal.
+* C_IN gets four more units for its wiring.
+xcin 0 pin sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
+xcb7 0 pb7 sky130_fd_pr__cap_mim_m3_1 w=24.17 l=24.17
+xcb6 0 pb6 sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
+xcb5 0 pb5 sky130_fd_pr__cap_mim_m3_1 w=12.01 l=12.01
+xcb4 0 pb4 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+xcb3 0 pb3 sky130_fd_pr__cap_mim_m3_1 w=5.93 l=5.93
+xcb2 0 pb2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xcb1 0 pb1 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+xcb0 0 pb0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xch 0 ph sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
+
+* supplies
+vdd vdd 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 100
+
+* stack stand-in, 1 MOhm with 4 pF, stepping while the plate is on VSS
+* Levels 0, 0.3, 0.6, 0.9, 1.1 and 1.2 V, one for each 1 ms conversion
+vsource source 0 pwl(0 0 1.1m 0 1.101m 0.3 2.1m 0.3 2.101m 0.6 3.1m 0.6 3.101m 0.9 4.1m 0.9 4.101m 1.1
++ 5.1m 1.1 5.101m 1.2)
+rsource source in 1meg
+csource in 0 4p
+
+* logic from the bench, SAMPLE high for the last 200 us of each 1 ms
+vsample sample_source 0 pulse(0 {vdd} 800u 3n 3n 200u 1m)
+rsample sample_source sample 1k
+* every DACN low and HALFN high from 200 to 600 us of each 1 ms
+vdacn dacn_source 0 pulse({vdd} 0 200u 3n 3n 400u 1m)
+rdacn dacn_source dacn 1k
+vhalfn halfn_source 0 pulse(0 {vdd} 200u 3n 3n 400u 1m)
+rhalfn halfn_source halfn 1k
+
+* tight tolerance, since the error is read in tens of microvolts
+.option reltol=1e-5
+.csparam vsupply={vdd}
+.save v(pin) v(source) v(pb7) v(ph) v(vref) v(sample) i(vref) @m.xplate.xtgn.msky130_fd_pr__nfet_01v8[id]
++ @m.xplate.xtgp.msky130_fd_pr__pfet_01v8[id] @m.xplate.xgnd.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set num_threads=1
+tran 100n 6m
+
+* plate error 150 us after SAMPLE rises
+let plate_offset = v(pin) - v(source)
+let k = 0
+while k lt 6
+  let when_read = 950u + k*1m
+  let offset = -100
+  meas tran offset find plate_offset at=$&when_read
+  let offset_mv = offset*1000
+  echo "plate_error_mv = $&offset_mv"
+  let k = k + 1
+end
+
+* time with both the gate and the grounding NMOS above 1 uA
+let gate_current = abs(@m.xplate.xtgn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xplate.xtgp.msky130_fd_pr__pfet_01v8[id])
+let ground_current = abs(@m.xplate.xgnd.msky130_fd_pr__nfet_01v8[id])
+let both = (gate_current gt 1u) * (ground_current gt 1u)
+let overlap = integ(both)
+let overlap_ns = overlap[length(overlap)-1]*1e9
+echo "overlap_ns = $&overlap_ns"
+
+* PB7 and PH within 0.1 mV of their rail after the edge at 200 us of the fourth conversion
+let pb7_settle = -100
+let ph_settle = -100
+meas tran vref_level find v(vref) at=590u
+let near_vref = vref_level - 0.1m
+meas tran pb7_settle when v(pb7)=$&near_vref rise=1 td=3.2m
+meas tran ph_settle when v(ph)=0.1m fall=1 td=3.2m
+let settle = pb7_settle
+if ph_settle gt pb7_settle
+  let settle = ph_settle
+end
+let settle_ns = (settle - 3.2m)*1e9
+echo "driver_settle_ns = $&settle_ns"
+
+* static current from VREF with the plates high, then low
+meas tran plates_high avg i(vref) from=3.4m to=3.59m
+meas tran plates_low avg i(vref) from=3.7m to=3.79m
+let static_na = abs(plates_high)*1e9
+if abs(plates_low)*1e9 gt static_na
+  let static_na = abs(plates_low)*1e9
+end
+echo "vref_static_na = $&static_na"
+.endc
+
+.end

@@ -1,0 +1,77 @@
+stack: lux_adc on the photodiode stack at 100 nA, 1 uA and 10 uA, beside an unloaded copy of the stack
+.include $ROOT/benches/converter.inc
+
+* photodiode stack, three diodes in open-circuit mode
+* IS is set at -40 C so that the three give 1.1 V at 10 uA there.
+.model photodiode d(is=1.186e-13 n=1 eg=1.11 xti=3 cjo=10p tnom=-40)
+
+* the light steps while the previous conversion searches
+vlight light 0 pwl(0 100n 0.600m 100n 0.601m 1u 1.600m 1u 1.601m 10u)
+
+* loaded stack on IN
+bphoto1 n1 in i = v(light)
+dstack1 in n1 photodiode
+bphoto2 n2 n1 i = v(light)
+dstack2 n1 n2 photodiode
+bphoto3 0 n2 i = v(light)
+dstack3 n2 0 photodiode
+
+* unloaded copy
+bopen1 r1 open i = v(light)
+dopen1 open r1 photodiode
+bopen2 r2 r1 i = v(light)
+dopen2 r1 r2 photodiode
+bopen3 0 r2 i = v(light)
+dopen3 r2 0 photodiode
+
+.save v(open) v(in)
+
+.control
+set num_threads=1
+tran 10u 3.05m
+
+let half = vsupply / 2
+let lsb = 1.2 / 256
+let fgreset = v(xadc.xcore.fga) - v(xadc.vr)
+let dummyreset = v(xadc.xcore.fgd) - v(xadc.vr)
+let k = 1
+while k <= 3
+  let teoc = -1
+  let tsample = -1
+  meas tran teoc when v(eoc)=$&half rise=$&k
+  meas tran tsample when v(xadc.rst_fg)=$&half fall=$&k
+  if teoc < 0
+    echo "stack: EOC did not rise for conversion $&k"
+    quit 1
+  end
+  if tsample < 0
+    echo "stack: no sampling edge for conversion $&k"
+    quit 1
+  end
+
+  let tread = teoc + 50u
+  let code = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7
+    meas tran dbit find v(d$bit) at=$&tread
+    if dbit > half
+      let code = code + weight
+    end
+    let weight = weight * 2
+  end
+
+  meas tran voc find v(open) at=$&tsample
+  meas tran fgvr find fgreset at=$&tsample
+  meas tran dummyvr find dummyreset at=$&tsample
+  let error = code - voc / lsb
+  let fgmv = fgvr * 1000
+  let dummymv = dummyvr * 1000
+  echo "voc_v = $&voc"
+  echo "code = $&code"
+  echo "error_lsb = $&error"
+  echo "fg_reset_mv = $&fgmv"
+  echo "dummy_reset_mv = $&dummymv"
+  let k = k + 1
+end
+.endc
+.end
