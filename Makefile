@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lux_adc.toml
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all core sar update test check convert clean
+.PHONY: all core sar update test check convert cross clean
 
 all: core sar
 
@@ -37,6 +37,15 @@ check: all test
 # the eight bench voltages at the typical corner
 convert: all
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# cross corners, outside CI: slow and cold, and fast and hot at the low supply
+CROSS_BENCHES := bias latch plate offset
+cross:
+	mkdir -p build/cross
+	for bench in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold | tee build/cross/$$bench.ss_cold.txt || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 | tee build/cross/$$bench.ff_hot_1v62.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build

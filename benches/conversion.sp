@@ -18,7 +18,7 @@ cin in 0 4p
 
 .control
 set num_threads=1
-tran 10u 8.05m
+tran 10u 8.25m
 
 let half = vsupply / 2
 let lsb = 1.2 / 256

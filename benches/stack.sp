@@ -28,7 +28,7 @@ dopen3 r2 0 photodiode
 
 .control
 set num_threads=1
-tran 10u 3.05m
+tran 10u 3.25m
 
 let half = vsupply / 2
 let lsb = 1.2 / 256
