@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by working concrete cases through it by hand: headroom, range and
-start-up at the worst corner, the logic's sequence, and the run time of the longest bench. Each fault below was
-shown by arithmetic on the kit's models and fixed in the plan before the first circuit. The last column names
-the run in this project that covers it.
+The architecture was reviewed before any design work by working concrete cases through it by hand: headroom,
+range and start-up at the worst corner, the logic's sequence, and the run time of the longest bench. Each fault
+below was shown by arithmetic on the kit's models and fixed in the architecture before the first circuit. The
+last column names the run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ the run in this project that covers it.
      - Split loads. A long PMOS current source carries about 85 % of each half's current and a PMOS diode
        the rest, for a gain of at least 6 at every corner, and the diodes keep at least 10 % of the current.
      - offset bench (``preamp_gain`` at every corner, ``diode_share`` over 30 samples) and the
-       ``preamp_gain`` and ``diode_share`` rows
+       ``preamp_gain`` and ``diode_share`` rows and their ``_mismatch`` twins
    * - R2
      - Short load devices, chosen for headroom, mismatch by 4 to 8 mV each and refer to 10 to 23 mV at the
        input through a gain near 1.
@@ -53,8 +53,8 @@ the run in this project that covers it.
      - serious
      - VR from a self-cascode. The replica half-pair, diode-connected, stands on a wider device with the same
        gate, so one current and one width ratio set the tail's V_DS.
-     - bias bench at every corner and over 30 samples (rows ``tail_headroom``), and at the cross corners by
-       ``make cross``
+     - bias bench at every corner and over 30 samples (rows ``tail_headroom`` and
+       ``tail_headroom_mismatch``), and at the cross corners by ``make cross``
    * - R6
      - At the low capacitance corner C_IN is 1.93 pF, so 5 pF of leakage budget gives 2.6 mV of droop against
        the 2.3 mV limit. A bench that raises gmin for convergence would fail the row for a simulator setting.
@@ -73,13 +73,15 @@ the run in this project that covers it.
      - About 1300 BSIM4 devices over 8.1 ms take 6 to 13 minutes a corner, and faults that rerun the error
        rows at every corner would multiply that.
      - moderate
-     - The conversion bench saves only what it measures. Planted faults aim at short benches.
+     - The conversion bench saves only what it measures. Planted faults aim at short benches. The budget of
+       10 minutes a corner is not met, because the kit's logic cells need fine steps at every clock edge
+       (see the design notes).
      - run times in the README
 
 Second review
 -------------
 
-A later reading of the plan found one more case.
+A second reading of the architecture, against the specification alone, found one more case.
 
 .. list-table::
    :header-rows: 1

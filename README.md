@@ -50,7 +50,43 @@ edge that starts the next conversion.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the core is not drawn yet), from the sign-off run that
+`make check` starts, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
+ff_hot (ff, 1.98 V, 85 C). The run name is the bench that printed the figure.
+
+| Row | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| error_typical | within 2 LSB | -0.47 to +0.33 LSB | tt | conversion |
+| error | within 4 LSB | -0.47 to +0.33 LSB | each corner | conversion |
+| stack_error | within 3 LSB | -0.45 to +0.49 LSB | each corner | stack |
+| offset_sigma | at most 3 mV | 2.06 mV | tt, 30 samples | offset |
+| droop | within 2.3 mV | -0.36 to +0.13 mV | ff_hot at 1.62 and 1.98 V | droop |
+| power | at most 6 uW | 1.45 uW | tt | conversion |
+| power_stretch | at most 3 uW | 1.45 uW | tt | conversion |
+| noise_stretch | at most 1 mV | 0.21 to 0.30 mV, an estimate from .noise | each corner | noise |
+| dnl, missing_codes, model_agreement | | not built yet | | |
+| logic_bench, logic_reset, flow rows | | not built yet | | |
+
+The eight bench voltages give the same codes at every corner, each the nearest code to V_IN / 4.6875 mV:
+
+| V_IN (V) | 0.050 | 1.150 | 0.210 | 1.010 | 0.370 | 0.850 | 0.530 | 0.690 |
+|---|---|---|---|---|---|---|---|---|
+| code | 11 | 245 | 45 | 215 | 79 | 181 | 113 | 147 |
+
+The project's own rows guard the failing cases of the design review (doc/design_review.rst). All are met in the
+same run.
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| preamp_gain | at least 6 | 6.94 to 7.78 over the corners, 6.51 least of 30 samples at tt | offset |
+| diode_share | at least 0.10 | 0.153 to 0.175 over the corners, 0.132 least of 30 samples at tt | offset |
+| latch_decisions | no error | 0 errors on +0.5 mV and -0.5 mV | latch |
+| tail_headroom | at least 0.12 V | 0.144 V at ss_cold, 0.171 V least of 30 samples at tt | bias |
+| plate_settling | within 0.47 mV | 9.5 uV worst | plate |
+| plate_overlap | 0 ns | 0 ns | plate |
+
+The cross corners outside CI are in doc/cross_corners.rst. There the preamplifier's gain falls below 6 in 6 of
+30 mismatch samples at ff, 85 C on a 1.62 V supply, which stays open. Open items are listed in signoff/pending.
 
 ## Use
 
@@ -70,4 +106,21 @@ Build everything from source, run the script and logic tests, and run the whole 
 `make cross` runs the bias, latch, plate and offset benches at the slow, cold corner and at the fast, hot corner
 on a 1.62 V supply, outside CI.
 
-RUN_TIMES
+## Run times
+
+One whole `.ci/run` took 43 minutes on 8 cores, 2561 s of it in `make check`. The conversion bench dominates at
+33 to 34 minutes a corner, the three corners running side by side. The stack bench takes 10 to 11 minutes a
+corner and an offset sample about 20 s. The 10 minutes a corner that the design review budgeted for the
+conversion bench is not met, because the kit's logic cells need fine time steps at every clock edge (see
+doc/design_notes.rst).
+
+## Notes
+
+- The kit's standard-cell netlists carry no junction areas or parasitics. Every MOSFET of our own blocks has
+  ad, as, pd and ps, and the wires between blocks carry estimated loads in spice/lux_adc.spice.
+- Noise is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in
+  a transient run. The noise bench integrates the preamplifier's output noise, including the reset switches'
+  kT/C, and refers it to IN through the midband gain.
+- Generated files are committed with their generators: spice/lux_fgcore.spice from scripts/gen_fgcore.py and
+  spice/lux_sar.spice from rtl/lux_sar.sv through scripts/synth_sar.tcl and scripts/sar_netlist.py. The sign-off
+  checks that the committed copies equal freshly built ones, and `make update` refreshes them.
