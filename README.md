@@ -108,7 +108,8 @@ on a 1.62 V supply, outside CI.
 
 ## Run times
 
-One whole `.ci/run` took 43 minutes on 8 cores, 2561 s of it in `make check`. The conversion bench dominates at
+Two whole runs of `.ci/run` on a fresh clone took 42 and 43 minutes on 8 cores, 2486 s and 2561 s of it in
+`make check`. The conversion bench dominates at
 33 to 34 minutes a corner, the three corners running side by side. The stack bench takes 10 to 11 minutes a
 corner and an offset sample about 20 s. The 10 minutes a corner that the design review budgeted for the
 conversion bench is not met, because the kit's logic cells need fine time steps at every clock edge (see
