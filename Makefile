@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lux_adc.toml
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all core sar update test check convert cross clean
+.PHONY: all core sar layout update test check convert steps cross clean
 
 all: core sar
 
@@ -19,6 +19,12 @@ sar:
 	mkdir -p build/sar
 	TMPDIR=/tmp yosys -q -s scripts/synth_sar.ys
 	$(PYTHON) scripts/sar_netlist.py build/sar/lux_sar.v $(CELL_SPICE) build/sar/lux_sar.spice
+
+# the drawn core: one Magic Tcl script writes build/gds/lux_fgcore.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lux_fgcore.tcl </dev/null
 
 update: all
 	cp build/core/lux_fgcore.spice spice/lux_fgcore.spice
@@ -34,9 +40,21 @@ test:
 check: all test
 	$(SIGNOFF) run $(CONFIG)
 
-# the eight bench voltages at the typical corner
+# the eight bench voltages at the typical corner, two a run
 convert: all
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at part=1,2,3,4
+
+# the conversion bench's step control against the tight setting, codes, EOC and run time of each run
+STEP_CORNERS := tt,ss_cold,ff_hot
+steps: all
+	mkdir -p build/steps
+	for setting in 0 1; do \
+	  $(SIGNOFF) sim $(CONFIG) conversion --corner $(STEP_CORNERS) --at part=1,2,3,4 --at tight_steps=$$setting \
+	    -j 6 --out build/steps/tight_$$setting | tee build/steps/tight_$$setting.txt || exit 1; \
+	  for run in build/steps/tight_$$setting/spec/conversion/*/; do \
+	    echo "$$run: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
+	  done | tee -a build/steps/tight_$$setting.txt; \
+	done
 
 # cross corners, outside CI: slow and cold, and fast and hot at the low supply
 CROSS_BENCHES := bias latch plate offset

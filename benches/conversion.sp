@@ -1,35 +1,40 @@
-conversion: lux_adc from power-up, eight stack voltages from 1 MOhm in parallel with 4 pF
+conversion: lux_adc from power-up, two stack voltages from 1 MOhm in parallel with 4 pF
 .include $ROOT/benches/converter.inc
 
-* input, stepped while the previous conversion searches
-* The order meets the reset with large steps both ways.
-vin in_source 0 pwl(0 0.050
-+ 0.600m 0.050 0.601m 1.150
-+ 1.600m 1.150 1.601m 0.210
-+ 2.600m 0.210 2.601m 1.010
-+ 3.600m 1.010 3.601m 0.370
-+ 4.600m 0.370 4.601m 0.850
-+ 5.600m 0.850 5.601m 0.530
-+ 6.600m 0.530 6.601m 0.690)
+* input, stepped while the first conversion searches
+* Part 1 and 2 meet the reset with the largest steps up and down, and every part holds the first conversion
+* after reset.
+.param first = {part == 1 ? 0.050 : part == 2 ? 1.010 : part == 3 ? 0.370 : 0.690}
+.param second = {part == 1 ? 1.150 : part == 2 ? 0.210 : part == 3 ? 0.850 : 0.530}
+vin in_source 0 pwl(0 {first} 0.600m {first} 0.601m {second})
 rin in_source in 1meg
 cin in 0 4p
 
+.csparam first={first}
+.csparam second={second}
 .save i(vdd) i(vref)
 
 .control
 set num_threads=1
-tran 10u 8.25m
+if tight_steps > 0
+  option trtol=0.5
+end
+tran 10u 2.25m
 
 let half = vsupply / 2
 let lsb = 1.2 / 256
-let fgreset = v(xadc.xcore.fga) - v(xadc.vr)
-let dummyreset = v(xadc.xcore.fgd) - v(xadc.vr)
-let volts = vector(8)
-compose volts values 0.050 1.150 0.210 1.010 0.370 0.850 0.530 0.690
+* FG swing for one LSB at the input, at the architecture's attenuation of 0.49
+let fg_lsb = 0.49 * lsb
+let fgreset = v(xadc.xfront.xcore.fga) - v(xadc.xfront.vr)
+let dummyreset = v(xadc.xfront.xcore.fgd) - v(xadc.xfront.vr)
+let fgspread = v(xadc.xfront.xcore.fga) - v(xadc.xfront.xcore.fgd)
+let volts = vector(2)
+let volts[0] = first
+let volts[1] = second
 
 * one code a conversion, read half a period after EOC rises
 let k = 1
-while k <= 8
+while k <= 2
   let teoc = -1
   meas tran teoc when v(eoc)=$&half rise=$&k
   if teoc < 0
@@ -59,27 +64,31 @@ while k <= 8
   echo "code = $&code"
   echo "error_lsb = $&error"
 
-  * floating gates against VR at this conversion's sampling edge
+  * floating gates at this conversion's sampling edge, and their difference 1 us before it
   let tsample = -1
   meas tran tsample when v(xadc.rst_fg)=$&half fall=$&k
   if tsample < 0
     echo "conversion: no sampling edge for conversion $&k"
     quit 1
   end
+  let tbefore = tsample - 1u
   meas tran fgvr find fgreset at=$&tsample
   meas tran dummyvr find dummyreset at=$&tsample
+  meas tran spread find fgspread at=$&tbefore
   let fgmv = fgvr * 1000
   let dummymv = dummyvr * 1000
+  let spreadlsb = spread / fg_lsb
   echo "fg_reset_mv = $&fgmv"
   echo "dummy_reset_mv = $&dummymv"
+  echo "reset_spread_lsb = $&spreadlsb"
   let k = k + 1
 end
 
-* power over the seven whole conversions between the first and last EOC
+* power over the second conversion
 meas tran tfirst when v(eoc)=$&half rise=1
-meas tran tlast when v(eoc)=$&half rise=8
-meas tran ivdd avg i(vdd) from=$&tfirst to=$&tlast
-meas tran ivref avg i(vref) from=$&tfirst to=$&tlast
+meas tran tsecond when v(eoc)=$&half rise=2
+meas tran ivdd avg i(vdd) from=$&tfirst to=$&tsecond
+meas tran ivref avg i(vref) from=$&tfirst to=$&tsecond
 let power = -(ivdd * vsupply + ivref * 1.2) * 1e6
 echo "power_uw = $&power"
 .endc

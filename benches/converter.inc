@@ -1,4 +1,5 @@
 * lux_adc with the bench's supplies, bias, clock, reset and the host's registers
+.include $ROOT/spice/lux_frontend.spice
 .include $ROOT/spice/lux_adc.spice
 
 xadc vdd 0 vref ibias in clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 eoc lux_adc
@@ -35,14 +36,19 @@ xhost8 0 eoc 0 0 host host q8 sky130_fd_sc_hd__dfxtp_1
 * Their netlists carry no parasitics, so their inner nodes are a fraction of a femtofarad. The charge
 * tolerance must suit such nodes, and breakpoints 1 us, 100 ns, 10 ns and 1 ns ahead of every clock edge
 * shrink the step before the edge. Entering an edge straight from a long step, the integrator flips their
-* latches on the wrong edge.
-.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5
+* latches on the wrong edge. With those breakpoints the default truncation tolerance keeps the codes and
+* EOC spacing of trtol=0.5 (make steps compares the two) at about half the time points.
+.options klu method=gear reltol=1e-3 chgtol=1e-16
 vsteps steps 0 pulse(0 1 49u 0.9u 0.009u 0.09u 50u)
 rsteps steps 0 1meg
 
+* tight_steps = 1 sets trtol=0.5, the setting that the first conversions were signed off with
+.param tight_steps = 0
+.csparam tight_steps = {tight_steps}
+
 * The StrongARM's SR stage has a balanced operating point half-way between the rails, so it starts set.
-.ic v(xadc.cmp)=0 v(xadc.cmpb)={vdd}
+.ic v(xadc.cmp)=0 v(xadc.xfront.cmpb)={vdd}
 
 .csparam vsupply={vdd}
 .save v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-.save v(xadc.rst_fg) v(xadc.vr) v(xadc.xcore.fga) v(xadc.xcore.fgd)
+.save v(xadc.rst_fg) v(xadc.xfront.vr) v(xadc.xfront.xcore.fga) v(xadc.xfront.xcore.fgd)

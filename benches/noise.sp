@@ -13,7 +13,7 @@ cin in 0 4p
 * a replica of the switch that carries 1 nA from VR, which makes each switch about UT / 1 nA = 26 MOhm and
 * its corner about 1 kHz at every corner. The noise it leaves on each gate is still kT/C_T.
 irst vdd rst_bias 1n
-xrst_replica rst_bias rst_bias vr 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrst_replica rst_bias rst_bias xfront.vr 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rrst rst_bias rst_fg 1k
 
 * logic drives, as during sampling
@@ -36,12 +36,12 @@ vclk clk_source 0 {vdd}
 rclk clk_source clk 1k
 
 * SR stage starts reset
-.nodeset v(cmp)=0 v(cmpb)={vdd}
+.nodeset v(cmp)=0 v(xfront.cmpb)={vdd}
 
 * KLU breaks .noise
 .option sparse
 
-.save v(in) v(da) v(dd) v(vr) v(xcore.fga) v(xcore.fgd)
+.save v(in) v(xfront.da) v(xfront.dd) v(xfront.vr) v(xfront.xcore.fga) v(xfront.xcore.fgd)
 
 .control
 set num_threads=1
@@ -50,8 +50,8 @@ set num_threads=1
 op
 let fga_mv = -100
 let fgd_mv = -100
-let fga_mv = (v(xcore.fga) - v(vr)) * 1000
-let fgd_mv = (v(xcore.fgd) - v(vr)) * 1000
+let fga_mv = (v(xfront.xcore.fga) - v(xfront.vr)) * 1000
+let fgd_mv = (v(xfront.xcore.fgd) - v(xfront.vr)) * 1000
 if abs(fga_mv) gt 1 or abs(fgd_mv) gt 1
   echo "noise: the gates are not held at VR"
   quit 1
@@ -59,7 +59,7 @@ end
 
 * midband gain from IN to the preamp's output
 ac dec 20 1 1g
-let gain = mag((v(dd) - v(da)) / v(in))
+let gain = mag((v(xfront.dd) - v(xfront.da)) / v(in))
 let midband_gain = vecmax(gain)
 let edge = midband_gain / sqrt(2)
 let corner_low = -100

@@ -34,7 +34,7 @@ rclk clk_source clk 1k
 
 * SR stage starts reset
 * A plain operating point leaves it balanced half-way.
-.ic v(cmp)=0 v(cmpb)={vdd}
+.ic v(cmp)=0 v(xfront.cmpb)={vdd}
 
 * tight truncation and tolerance for the latch
 * With the defaults a decision can come out wrong at 15 mV across the latch's inputs, and at reltol 1e-3
@@ -47,10 +47,10 @@ rclk clk_source clk 1k
 .csparam ramp_start={ramp_start}
 .csparam ramp_stop={ramp_stop}
 
-.save v(pin) v(cmp) v(rst_fg) v(da) v(dd) v(xcore.fga) v(xcore.fgd) i(vpreamp)
-.save @m.xpreamp.xsourcea1.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xsourcea2.msky130_fd_pr__pfet_01v8[id]
-.save @m.xpreamp.xsourced1.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xsourced2.msky130_fd_pr__pfet_01v8[id]
-.save @m.xpreamp.xdiodea.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xdioded.msky130_fd_pr__pfet_01v8[id]
+.save v(xfront.pin) v(cmp) v(rst_fg) v(xfront.da) v(xfront.dd) v(xfront.xcore.fga) v(xfront.xcore.fgd) i(vpreamp)
+.save @m.xfront.xpreamp.xsourcea1.msky130_fd_pr__pfet_01v8[id] @m.xfront.xpreamp.xsourcea2.msky130_fd_pr__pfet_01v8[id]
+.save @m.xfront.xpreamp.xsourced1.msky130_fd_pr__pfet_01v8[id] @m.xfront.xpreamp.xsourced2.msky130_fd_pr__pfet_01v8[id]
+.save @m.xfront.xpreamp.xdiodea.msky130_fd_pr__pfet_01v8[id] @m.xfront.xpreamp.xdioded.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -59,12 +59,12 @@ tran 0.2u 1160u 0 1u
 let half = vsupply / 2
 let low_level = 0.1 * vsupply
 let high_level = 0.9 * vsupply
-let fgdiff = v(xcore.fga) - v(xcore.fgd)
-let outdiff = v(dd) - v(da)
-let sourcea = @m.xpreamp.xsourcea1.msky130_fd_pr__pfet_01v8[id] + @m.xpreamp.xsourcea2.msky130_fd_pr__pfet_01v8[id]
-let sourced = @m.xpreamp.xsourced1.msky130_fd_pr__pfet_01v8[id] + @m.xpreamp.xsourced2.msky130_fd_pr__pfet_01v8[id]
-let diodea = @m.xpreamp.xdiodea.msky130_fd_pr__pfet_01v8[id]
-let dioded = @m.xpreamp.xdioded.msky130_fd_pr__pfet_01v8[id]
+let fgdiff = v(xfront.xcore.fga) - v(xfront.xcore.fgd)
+let outdiff = v(xfront.dd) - v(xfront.da)
+let sourcea = @m.xfront.xpreamp.xsourcea1.msky130_fd_pr__pfet_01v8[id] + @m.xfront.xpreamp.xsourcea2.msky130_fd_pr__pfet_01v8[id]
+let sourced = @m.xfront.xpreamp.xsourced1.msky130_fd_pr__pfet_01v8[id] + @m.xfront.xpreamp.xsourced2.msky130_fd_pr__pfet_01v8[id]
+let diodea = @m.xfront.xpreamp.xdiodea.msky130_fd_pr__pfet_01v8[id]
+let dioded = @m.xfront.xpreamp.xdioded.msky130_fd_pr__pfet_01v8[id]
 let supply = i(vpreamp)
 
 * sampling instant, and the plate just before it
@@ -78,7 +78,7 @@ if sampled_at lt 0
 end
 let t_sampled = sampled_at - 1e-7
 let pin_sampled = -100
-meas tran pin_sampled find v(pin) at=$&t_sampled > /dev/null
+meas tran pin_sampled find v(xfront.pin) at=$&t_sampled > /dev/null
 if pin_sampled lt -50
   echo "offset: plate not read at the sampling instant"
   quit 1
@@ -137,8 +137,8 @@ let t_zero = clock_start + last_zero * period
 let t_one = clock_start + first_one * period
 let pin_zero = -100
 let pin_one = -100
-meas tran pin_zero find v(pin) at=$&t_zero > /dev/null
-meas tran pin_one find v(pin) at=$&t_one > /dev/null
+meas tran pin_zero find v(xfront.pin) at=$&t_zero > /dev/null
+meas tran pin_one find v(xfront.pin) at=$&t_one > /dev/null
 if pin_zero lt -50 or pin_one lt -50
   echo "offset: plate not read at the trip"
   quit 1
@@ -211,10 +211,10 @@ let fg_before = -100
 let fg_after = -100
 let pin_before = -100
 let pin_after = -100
-meas tran fg_before find v(xcore.fga) at=$&t_before > /dev/null
-meas tran fg_after find v(xcore.fga) at=$&t_after > /dev/null
-meas tran pin_before find v(pin) at=$&t_before > /dev/null
-meas tran pin_after find v(pin) at=$&t_after > /dev/null
+meas tran fg_before find v(xfront.xcore.fga) at=$&t_before > /dev/null
+meas tran fg_after find v(xfront.xcore.fga) at=$&t_after > /dev/null
+meas tran pin_before find v(xfront.pin) at=$&t_before > /dev/null
+meas tran pin_after find v(xfront.pin) at=$&t_after > /dev/null
 if fg_before lt -50 or fg_after lt -50 or pin_before lt -50 or pin_after lt -50
   echo "offset: attenuation not read"
   quit 1

@@ -43,6 +43,7 @@ rhalfn halfn_source halfn 1k
 .csparam vsupply={vdd}
 .save v(pin) v(source) v(pb7) v(ph) v(vref) v(sample) i(vref) @m.xplate.xtgn.msky130_fd_pr__nfet_01v8[id]
 + @m.xplate.xtgp.msky130_fd_pr__pfet_01v8[id] @m.xplate.xgnd.msky130_fd_pr__nfet_01v8[id]
++ @d.xplate.xtgpwell.dsky130_fd_pr__model__parasitic__diode_pd2nw[id]
 
 .control
 set num_threads=1
@@ -59,6 +60,26 @@ while k lt 6
   echo "plate_error_mv = $&offset_mv"
   let k = k + 1
 end
+
+* leakage of the PMOS well on IN before the plate is read, and its shift of IN through the source's 1 MOhm
+* The diode's current holds its charging current, whose step-to-step noise is near 1 nA, so it is averaged
+* over the 100 us before each read. Most of what remains is the simulator's gmin of 1 pS across the junction.
+let well_current = @d.xplate.xtgpwell.dsky130_fd_pr__model__parasitic__diode_pd2nw[id]
+let well_peak = 0
+let k = 0
+while k lt 6
+  let window_start = 850u + k*1m
+  let window_end = 950u + k*1m
+  meas tran well_average avg well_current from=$&window_start to=$&window_end
+  if abs(well_average) gt well_peak
+    let well_peak = abs(well_average)
+  end
+  let k = k + 1
+end
+let well_current_pa = well_peak*1e12
+let well_error_lsb = well_peak*1meg / (1.2/256)
+echo "well_current_pa = $&well_current_pa"
+echo "well_error_lsb = $&well_error_lsb"
 
 * time with both the gate and the grounding NMOS above 1 uA
 let gate_current = abs(@m.xplate.xtgn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xplate.xtgp.msky130_fd_pr__pfet_01v8[id])

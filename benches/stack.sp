@@ -1,12 +1,15 @@
-stack: lux_adc on the photodiode stack at 100 nA, 1 uA and 10 uA, beside an unloaded copy of the stack
+stack: lux_adc on the photodiode stack at two light levels, beside an unloaded copy of the stack
 .include $ROOT/benches/converter.inc
 
 * photodiode stack, three diodes in open-circuit mode
 * IS is set at -40 C so that the three give 1.1 V at 10 uA there.
 .model photodiode d(is=1.186e-13 n=1 eg=1.11 xti=3 cjo=10p tnom=-40)
 
-* the light steps while the previous conversion searches
-vlight light 0 pwl(0 100n 0.600m 100n 0.601m 1u 1.600m 1u 1.601m 10u)
+* the light steps while the first conversion searches
+* Part 1 falls from 10 uA to 100 nA, so the reset meets the slowest recovery.
+.param first = {part == 1 ? 10u : part == 2 ? 100n : 1u}
+.param second = {part == 1 ? 100n : part == 2 ? 1u : 10u}
+vlight light 0 pwl(0 {first} 0.600m {first} 0.601m {second})
 
 * loaded stack on IN
 bphoto1 n1 in i = v(light)
@@ -28,14 +31,20 @@ dopen3 r2 0 photodiode
 
 .control
 set num_threads=1
-tran 10u 3.25m
+if tight_steps > 0
+  option trtol=0.5
+end
+tran 10u 2.25m
 
 let half = vsupply / 2
 let lsb = 1.2 / 256
-let fgreset = v(xadc.xcore.fga) - v(xadc.vr)
-let dummyreset = v(xadc.xcore.fgd) - v(xadc.vr)
+* FG swing for one LSB at the input, at the architecture's attenuation of 0.49
+let fg_lsb = 0.49 * lsb
+let fgreset = v(xadc.xfront.xcore.fga) - v(xadc.xfront.vr)
+let dummyreset = v(xadc.xfront.xcore.fgd) - v(xadc.xfront.vr)
+let fgspread = v(xadc.xfront.xcore.fga) - v(xadc.xfront.xcore.fgd)
 let k = 1
-while k <= 3
+while k <= 2
   let teoc = -1
   let tsample = -1
   meas tran teoc when v(eoc)=$&half rise=$&k
@@ -63,6 +72,9 @@ while k <= 3
   meas tran voc find v(open) at=$&tsample
   meas tran fgvr find fgreset at=$&tsample
   meas tran dummyvr find dummyreset at=$&tsample
+  let tbefore = tsample - 1u
+  meas tran spread find fgspread at=$&tbefore
+  let spreadlsb = spread / fg_lsb
   let error = code - voc / lsb
   let fgmv = fgvr * 1000
   let dummymv = dummyvr * 1000
@@ -71,6 +83,7 @@ while k <= 3
   echo "error_lsb = $&error"
   echo "fg_reset_mv = $&fgmv"
   echo "dummy_reset_mv = $&dummymv"
+  echo "reset_spread_lsb = $&spreadlsb"
   let k = k + 1
 end
 .endc

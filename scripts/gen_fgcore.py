@@ -9,8 +9,13 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 PORTS = ["PIN", "PH"] + [f"PB{bit}" for bit in range(8)] + ["RST", "VR", "DA", "DD", "TAIL", "VSS"]
 
-UNIT_UM = 2.0
-HALF_UM = 1.37
+# 3 x 3 um: 0.94 % a unit under the larger of the kit's two MIM mismatch figures (2.8 % um),
+# 0.15 LSB of DNL sigma at the MSB step
+UNIT_UM = 3.0
+# half the unit's area, since the model takes (w + 0.15 um)(l + 0.15 um): 2.23 x 2.225 um against
+# 3.15 um squared is 0.50005, on the 5 nm grid
+HALF_W_UM = 2.08
+HALF_L_UM = 2.075
 INPUT_UNITS = 256
 BITS = 8
 
@@ -35,8 +40,8 @@ def nfet(name, drain, gate, source, width, length):
     return f"x{name} {drain} {gate} {source} VSS {NFET} w={width} l={length} {junctions(width)}"
 
 
-def unit(name, gate, plate, size=UNIT_UM):
-    return f"x{name} {gate} {plate} {MIM} w={size} l={size}"
+def unit(name, gate, plate, width=UNIT_UM, length=UNIT_UM):
+    return f"x{name} {gate} {plate} {MIM} w={width} l={length}"
 
 
 def floating_gate_units(gate, prefix, plates):
@@ -51,7 +56,7 @@ def floating_gate_units(gate, prefix, plates):
     lines.append(f"* {prefix}: terminating unit")
     lines.append(unit(f"{prefix}term", gate, "VSS"))
     lines.append(f"* {prefix}: half unit")
-    lines.append(unit(f"{prefix}half", gate, plates["half"], HALF_UM))
+    lines.append(unit(f"{prefix}half", gate, plates["half"], HALF_W_UM, HALF_L_UM))
     return lines
 
 

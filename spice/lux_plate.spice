@@ -34,6 +34,11 @@ xtgp IN tp PIN IN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 * Long, because its leakage while off loads IN through the source's 1 MOhm during sampling
 xgnd PIN gn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* n-well of xtgp to the substrate
+* The well is taken as 9 x 2 um, which holds the device and its n-tap with the 0.18 um enclosures of
+* diff/tap.8 and diff/tap.10. It adds 9 to 15 fF to IN and leaks about 0.35 pA at ff_hot.
+xtgpwell VSS IN sky130_fd_pr__model__parasitic__diode_pd2nw area=18 perim=22
+
 * sample inverter
 * The logic uses L = 0.5 um, which cuts its leakage at ff_hot from about 75 nA to under 0.1 nA.
 xsbp sb SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

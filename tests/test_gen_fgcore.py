@@ -17,7 +17,8 @@ MIM_GROW_UM = 0.15
 
 
 def mim_ff(size):
-    return MIM_FF_PER_UM2 * (size + MIM_GROW_UM) ** 2
+    width, length = size
+    return MIM_FF_PER_UM2 * (width + MIM_GROW_UM) * (length + MIM_GROW_UM)
 
 
 @pytest.fixture(scope="module")
@@ -32,8 +33,7 @@ def caps(text):
     for line in text.splitlines():
         if gen_fgcore.MIM in line:
             name, gate, plate, _model, width, length = line.split()
-            assert width == length.replace("l=", "w=")
-            found[(gate, plate)].append(float(width[2:]))
+            found[(gate, plate)].append((float(width[2:]), float(length[2:])))
     return found
 
 
@@ -44,11 +44,11 @@ def test_ports_in_order(text):
 
 
 def test_binary_dac_and_input(caps):
-    assert caps[("fga", "PIN")] == [2.0] * 256
+    assert caps[("fga", "PIN")] == [(3.0, 3.0)] * 256
     for bit in range(8):
-        assert caps[("fga", f"PB{bit}")] == [2.0] * (2 ** bit)
-    assert caps[("fga", "VSS")] == [2.0]
-    assert caps[("fga", "PH")] == [1.37]
+        assert caps[("fga", f"PB{bit}")] == [(3.0, 3.0)] * (2 ** bit)
+    assert caps[("fga", "VSS")] == [(3.0, 3.0)]
+    assert caps[("fga", "PH")] == [(2.08, 2.075)]
 
 
 def test_dummy_matches_active(caps):

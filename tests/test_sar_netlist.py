@@ -66,6 +66,37 @@ def test_constants_go_to_rails():
     assert cells[2] == "X_3_ VDD D6 VSS VSS VSS VDD fake__inv"
 
 
+def wire_loads(text):
+    return [line for line in text.splitlines() if line.startswith("cw_")]
+
+
+def test_wire_loads_follow_rule():
+    assert wire_loads(build()) == [
+        "cw_CMP CMP VSS 2.5f",
+        "cw_code_3 code_3 VSS 2.5f",
+        "cw_CLK CLK VSS 2.5f",
+        "cw_RST_N RST_N VSS 2.5f",
+        "cw_DACN3 DACN3 VSS 1.5f",
+        "cw_D6 D6 VSS 1.5f",
+        "cw_sync_1 sync_1 VSS 2.5f",
+    ]
+
+
+def test_wire_load_grows_with_sinks():
+    fourth = ("  fake__inv _4_ (\n    .A(\\code[3] ),\n    .Y(d[7])\n  );\n"
+              "  fake__inv _5_ (\n    .A(\\code[3] ),\n    .Y(eoc)\n  );\nendmodule")
+    loads = wire_loads(build(GATES.replace("endmodule", fourth)))
+    assert "cw_code_3 code_3 VSS 4.5f" in loads
+    assert "cw_D7 D7 VSS 1.5f" in loads and "cw_EOC EOC VSS 1.5f" in loads
+    assert len(loads) == 9
+
+
+def test_rails_and_unused_ports_get_no_load():
+    gates = GATES.replace(".D(cmp)", ".D(1'b1)").replace(".A(sync[1])", ".A(1'h0)")
+    loads = [line.split()[1] for line in wire_loads(build(gates))]
+    assert loads == ["code_3", "CLK", "RST_N", "DACN3", "D6"]
+
+
 def test_command_line_writes_output(tmp_path):
     output = tmp_path / "out.spice"
     result = run(CASES / "gates.v", CASES / "kit.spice", output)
@@ -141,3 +172,14 @@ def test_committed_netlist_has_interface():
     assert [line for line in lines if line.lower().startswith(".subckt")] == [PORT_LINE]
     cells = [line.split()[-1] for line in lines if line.startswith("X")]
     assert cells and all(cell.startswith("sky130_fd_sc_hd__") for cell in cells)
+
+
+def test_committed_netlist_loads_every_net_once():
+    lines = (ROOT / "spice" / "lux_sar.spice").read_text().splitlines()
+    nodes = {node for line in lines if line.startswith("X") for node in line.split()[1:-1]}
+    loads = [line.split() for line in wire_loads("\n".join(lines))]
+    assert sorted(load[1] for load in loads) == sorted(nodes - {"VDD", "VSS"})
+    for name, node, reference, value in loads:
+        assert name == f"cw_{node}" and reference == "VSS"
+        sinks = float(value.removesuffix("f")) - 1.5
+        assert sinks >= 0 and sinks == int(sinks)

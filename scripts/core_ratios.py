@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Capacitor ratio and carry figures of lux_fgcore from its schematic or extracted netlist."""
+
+import argparse
+import os
+import re
+import sys
+
+CELL = "lux_fgcore"
+ACTIVE = "fga"
+DUMMY = "fgd"
+GATES = (ACTIVE, DUMMY)
+BITS = 8
+INPUT = "pin"
+HALF = "ph"
+GROUND = "vss"
+DAC = tuple(f"pb{j}" for j in range(BITS))
+SWITCHED = (INPUT, HALF) + DAC
+PLATES = SWITCHED + (GROUND,)
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+CIN_UNITS = 2 ** BITS
+
+# cap_mim_m3_1 in the combined models
+# C = sw_cap_mim_ca * (w + dw)(l + dw) with w and l in um, from parameters_cap_nom, _high and _low at
+# corner_factor = 1. The run's SIGNOFF_CAP picks the row. The instance's mult scales only the
+# mismatch term, while ngspice multiplies the whole value by m.
+MIM_CORNERS = {
+    "typ": (2.0e-15, 0.15),
+    "high": (2.23e-15, 0.245),
+    "low": (1.78e-15, 0.055),
+}
+
+SUFFIXES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def parse_value(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise NetlistError(f"cannot read the value {text!r}")
+    number, suffix, unit = match.groups()
+    if unit not in ("", "f", "farad"):
+        raise NetlistError(f"cannot read the value {text!r}")
+    return float(number) * SUFFIXES.get(suffix, 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the file")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line.lower()).split() for line in lines]
+
+
+def cell_body(lines, cell=CELL):
+    defined = set()
+    bodies = []
+    depth = 0
+    inside = False
+    for tokens in lines:
+        keyword = tokens[0]
+        if keyword == ".subckt":
+            if len(tokens) < 2:
+                raise NetlistError(".subckt without a name")
+            defined.add(tokens[1])
+            if depth == 0:
+                inside = tokens[1] == cell
+                if inside:
+                    bodies.append([])
+            depth += 1
+        elif keyword == ".ends":
+            if depth == 0:
+                raise NetlistError(".ends without .subckt")
+            depth -= 1
+        elif depth == 1 and inside:
+            bodies[-1].append(tokens)
+    if depth:
+        raise NetlistError("a subcircuit is not closed by .ends")
+    if not bodies:
+        raise NetlistError(f"no subcircuit {cell}")
+    if len(bodies) > 1:
+        raise NetlistError(f"{cell} is defined {len(bodies)} times")
+    return bodies[0], defined
+
+
+def instance_model(tokens):
+    positional = [token for token in tokens[1:] if "=" not in token]
+    if len(positional) < 2:
+        raise NetlistError(f"cannot read the instance {tokens[0]}")
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            params[key] = value
+    return positional[:-1], positional[-1], params
+
+
+def mim_capacitance(width, length, multiplier=1.0, cap="typ"):
+    area_cap, growth = MIM_CORNERS[cap]
+    return area_cap * (width + growth) * (length + growth) * multiplier
+
+
+def mim_value(name, params, cap):
+    unknown = set(params) - {"w", "l", "m", "mult"}
+    if unknown:
+        raise NetlistError(f"{name}: MIM parameter {sorted(unknown)[0]} is not understood")
+    if "w" not in params or "l" not in params:
+        raise NetlistError(f"{name}: MIM without w and l")
+    width = parse_value(params["w"])
+    length = parse_value(params["l"])
+    multiplier = parse_value(params.get("m", "1"))
+    mult = parse_value(params.get("mult", "1"))
+
+    # An extracted instance standing for several units must carry them in m, since the kit's
+    # mult only scales the mismatch and the simulation would then see a single unit.
+    if mult != 1:
+        raise NetlistError(f"{name}: mult={params['mult']} scales only the MIM's mismatch, not its value")
+    if multiplier <= 0:
+        raise NetlistError(f"{name}: m={params['m']} is not a positive count")
+    if width < 0.01 or length < 0.01:
+        raise NetlistError(f"{name}: MIM w and l are in um, got w={params['w']} l={params['l']}")
+    return mim_capacitance(width, length, multiplier, cap)
+
+
+def base_net(node):
+    return node.split("__", 1)[0]
+
+
+def gate_capacitances(path, cap=None):
+    cap = cap or os.environ.get("SIGNOFF_CAP") or "typ"
+    if cap not in MIM_CORNERS:
+        raise NetlistError(f"unknown capacitance corner {cap!r}")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    body, defined = cell_body(logical_lines(text))
+
+    caps = {}
+    nodes = set()
+    for tokens in body:
+        name = tokens[0]
+        kind = name[0]
+        if kind == "c":
+            if len(tokens) != 4:
+                raise NetlistError(f"{name}: only 'C n1 n2 value' capacitors are understood")
+            ends = tokens[1:3]
+            value = parse_value(tokens[3])
+        elif kind == "x":
+            ends, model, params = instance_model(tokens)
+            nodes.update(base_net(node) for node in ends)
+            if model in defined:
+                raise NetlistError(f"{name}: instance of {model}; the netlist must be flat")
+            if "cap_mim" in model and model != MIM:
+                raise NetlistError(f"{name}: {model} is not understood")
+            if model != MIM:
+                continue
+            if len(ends) != 2:
+                raise NetlistError(f"{name}: a MIM has two terminals")
+            value = mim_value(name, params, cap)
+        else:
+            nodes.update(base_net(node) for node in tokens[1:] if "=" not in node)
+            continue
+
+        first, second = (base_net(node) for node in ends)
+        nodes.update((first, second))
+        if first == second:
+            continue
+        for gate, other in ((first, second), (second, first)):
+            if gate in GATES:
+                caps[(gate, other)] = caps.get((gate, other), 0.0) + value
+
+    if ACTIVE not in nodes:
+        raise NetlistError(f"no net {ACTIVE} in {CELL}")
+    return caps
+
+
+def effective(caps, net):
+    value = caps.get((ACTIVE, net), 0.0)
+    if net in SWITCHED:
+        value -= caps.get((DUMMY, net), 0.0)
+    return value
+
+
+def core_figures(caps):
+    for net in PLATES:
+        if caps.get((ACTIVE, net), 0.0) <= 0:
+            raise NetlistError(f"no capacitance between {ACTIVE} and {net.upper()}")
+
+    # one extracted unit
+    # The mean of C_IN's 256 units with their wiring. One such unit on a DAC plate moves the
+    # input's trip point by one LSB, so the excesses read in LSB.
+    c_in = effective(caps, INPUT)
+    if c_in <= 0:
+        raise NetlistError(f"{DUMMY} couples more to PIN than {ACTIVE} does")
+    unit = c_in / CIN_UNITS
+
+    # The terminating unit is fga's whole capacitance to VSS, so wiring over the VSS shield counts
+    # as its excess and shifts every carry by the same amount.
+    bits = [effective(caps, net) for net in DAC]
+    terminating = effective(caps, GROUND)
+    c_dac = sum(bits) + terminating
+
+    # excess over the unit count
+    bit_excess = [bits[j] / unit - 2 ** j for j in range(BITS)]
+    terminating_excess = terminating / unit - 1
+    carries = []
+    for j in range(1, BITS):
+        carries.append(bit_excess[j] - sum(bit_excess[:j]) - terminating_excess)
+    worst = max(carries, key=abs)
+
+    return {
+        "ratio_error_pct": 100 * (c_in / c_dac - 1),
+        "carry_excess_units": carries,
+        "carry_worst_units": worst,
+        "terminating_excess_units": terminating_excess,
+        "unit_f": unit,
+        "c_in_f": c_in,
+        "c_dac_f": c_dac,
+        "bits_f": bits,
+        "terminating_f": terminating,
+        "half_f": effective(caps, HALF),
+    }
+
+
+def figure(value):
+    return f"{round(value, 4) + 0.0:.4f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist")
+    parser.add_argument("--cap", choices=sorted(MIM_CORNERS),
+                        help="MIM corner (default: SIGNOFF_CAP, else typ)")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = core_figures(gate_capacitances(args.netlist, args.cap))
+    except NetlistError as error:
+        print(f"core_ratios: {error}", file=sys.stderr)
+        return 1
+
+    print(f"ratio_error_pct = {figure(figures['ratio_error_pct'])}")
+    for carry in figures["carry_excess_units"]:
+        print(f"carry_excess_units = {figure(carry)}")
+    print(f"carry_worst_units = {figure(figures['carry_worst_units'])}")
+    print(f"terminating_excess_units = {figure(figures['terminating_excess_units'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

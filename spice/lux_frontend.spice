@@ -1,0 +1,46 @@
+* lux_frontend: the analog blocks of lux_adc and the estimated wires between them and to the logic
+* VDDA feeds the preamplifier alone, so that a testbench can read its tail current; lux_adc ties it to VDD.
+.subckt lux_frontend VDD VDDA VSS VREF IBIAS IN CLK RST_FG SAMPLE HALFN DACN0 DACN1 DACN2 DACN3 DACN4 DACN5
++ DACN6 DACN7 CMP
+
+* blocks
+xcore pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 RST_FG vr da dd tail VSS lux_fgcore
+xpreamp da dd tail vbn vbp VDDA VSS lux_preamp
+xbias IBIAS vbn vbp vr VDD VSS lux_bias
+xlatch dd da CLK CMP cmpb VDD VSS lux_latch
+xplate SAMPLE HALFN DACN0 DACN1 DACN2 DACN3 DACN4 DACN5 DACN6 DACN7 IN pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
++ VREF VDD VSS lux_plate
+
+* estimated wire loads
+* The core is about 120 um square and the logic sits beside it, so we take 0.1 fF/um of metal 2 over
+* substrate and a route of 50 to 300 um for each net.
+cwire_pin pin VSS 30f
+cwire_ph ph VSS 15f
+cwire_pb0 pb0 VSS 15f
+cwire_pb1 pb1 VSS 15f
+cwire_pb2 pb2 VSS 15f
+cwire_pb3 pb3 VSS 15f
+cwire_pb4 pb4 VSS 20f
+cwire_pb5 pb5 VSS 20f
+cwire_pb6 pb6 VSS 25f
+cwire_pb7 pb7 VSS 30f
+cwire_rst_fg RST_FG VSS 20f
+cwire_vr vr VSS 20f
+cwire_da da VSS 10f
+cwire_dd dd VSS 10f
+cwire_tail tail VSS 5f
+cwire_vbn vbn VSS 10f
+cwire_vbp vbp VSS 10f
+cwire_cmp CMP VSS 10f
+cwire_sample SAMPLE VSS 10f
+cwire_halfn HALFN VSS 10f
+cwire_dacn0 DACN0 VSS 10f
+cwire_dacn1 DACN1 VSS 10f
+cwire_dacn2 DACN2 VSS 10f
+cwire_dacn3 DACN3 VSS 10f
+cwire_dacn4 DACN4 VSS 10f
+cwire_dacn5 DACN5 VSS 10f
+cwire_dacn6 DACN6 VSS 10f
+cwire_dacn7 DACN7 VSS 10f
+
+.ends lux_frontend
