@@ -84,7 +84,7 @@ proc unit {{w 3.0} {h 3.0}} {
 # metal 2 island from the tab's via2 to a via1 on track k, in the column gap
 proc island {k} {
     U m2 2.655 -0.42 3.9 -0.14
-    U m2 3.58 [expr {[track_y 4] - 0.13}] 3.9 [expr {[track_y 0] + 0.13}]
+    U m2 3.58 [expr {[track_y $k] - 0.13}] 3.9 [expr {[track_y 0] + 0.13}]
     set y [track_y $k]
     U m1 3.58 [expr {$y - 0.13}] 3.9 [expr {$y + 0.13}]
     U via1 3.61 [expr {$y - 0.13}] 3.87 [expr {$y + 0.13}]
@@ -96,12 +96,18 @@ proc ring_strap {} {
     U m4 2.23 -0.445 2.57 0.3
 }
 
-# track order under each row: PIN first
+# track order under each row: PIN, then the bits from the MSB down, then VSS. A unit's shield hole
+# reaches down to its own track only, so a bus shows through the holes of the lighter bits' units
+# alone; bit j then gains about j crossings' worth at its carry, where tracks in name order gave
+# every bus every hole of its row and left the MSB's carry at -0.12 unit
+set order {PIN PB7 PB6 PB5 PB4 PB3 PB2 PB1 PB0 VSS}
 for {set i 0} {$i <= 15} {incr i} {
     set nets {}
     for {set j 0} {$j <= 31} {incr j} { lappend nets [net_of $i $j] }
-    set nets [lsort -unique $nets]
-    set tracks($i) [linsert [lsearch -all -inline -not -exact $nets PIN] 0 PIN]
+    set tracks($i) {}
+    foreach net $order {
+        if {$net in $nets} { lappend tracks($i) $net }
+    }
 }
 
 foreach side {1 -1} {
@@ -120,8 +126,9 @@ foreach side {1 -1} {
             site $side $i $j
             UE m2 -0.14 -0.14 3.14 3.14
             if {$side == 1 && ![ring_site $i $j]} {
+                set k [lsearch -exact $tracks($i) [net_of $i $j]]
                 UE m2 2.515 -0.56 4.04 0.06
-                UE m2 3.44 -1.84 4.04 0.06
+                UE m2 3.44 [expr {[track_y $k] - 0.27}] 4.04 0.06
             }
         }
     }

@@ -210,18 +210,20 @@ def core_figures(caps):
         raise NetlistError(f"{DUMMY} couples more to PIN than {ACTIVE} does")
     unit = c_in / CIN_UNITS
 
-    # The terminating unit is fga's whole capacitance to VSS, so wiring over the VSS shield counts
-    # as its excess and shifts every carry by the same amount.
+    # The terminating unit never switches, so it takes no part in a carry's step: bit j's step is
+    # its excess less the excesses of the bits below it. Its plate is VSS, whose total to fga holds
+    # all wiring over the VSS shield; that figure is printed for information only. The DAC's total
+    # counts the terminating unit as one extracted unit, the size that its place in the ratio asks.
     bits = [effective(caps, net) for net in DAC]
     terminating = effective(caps, GROUND)
-    c_dac = sum(bits) + terminating
+    c_dac = sum(bits) + unit
 
     # excess over the unit count
     bit_excess = [bits[j] / unit - 2 ** j for j in range(BITS)]
     terminating_excess = terminating / unit - 1
     carries = []
     for j in range(1, BITS):
-        carries.append(bit_excess[j] - sum(bit_excess[:j]) - terminating_excess)
+        carries.append(bit_excess[j] - sum(bit_excess[:j]))
     worst = max(carries, key=abs)
 
     return {

@@ -87,10 +87,10 @@ def test_schematic_unit_and_half_unit():
 def test_known_ratio_and_carries():
     figures = figures_of("parasitic.spice")
     assert figures["unit_f"] == pytest.approx(MIM_UNIT)
-    assert figures["ratio_error_pct"] == pytest.approx(100 * (256 / 256.325 - 1), rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(100 * (256 / 256.275 - 1), rel=1e-6)
     assert figures["carry_excess_units"] == pytest.approx(
-        [-0.05, 0.025, -0.125, -0.125, -0.125, -0.125, 0.075], abs=1e-9)
-    assert figures["carry_worst_units"] == pytest.approx(-0.125, abs=1e-9)
+        [0, 0.075, -0.075, -0.075, -0.075, -0.075, 0.125], abs=1e-9)
+    assert figures["carry_worst_units"] == pytest.approx(0.125, abs=1e-9)
     assert figures["terminating_excess_units"] == pytest.approx(0.05, abs=1e-9)
 
 
@@ -98,9 +98,10 @@ def test_known_case_printed():
     result = run(CASES / "parasitic.spice", "--cap", "typ")
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert figures["ratio_error_pct"] == [-0.1268]
-    assert figures["carry_excess_units"] == [-0.05, 0.025, -0.125, -0.125, -0.125, -0.125, 0.075]
-    assert figures["carry_worst_units"] == [-0.125]
+    assert figures["ratio_error_pct"] == [-0.1073]
+    assert figures["carry_excess_units"] == [0.0, 0.075, -0.075, -0.075, -0.075, -0.075, 0.125]
+    assert figures["carry_worst_units"] == [0.125]
+    assert figures["terminating_excess_units"] == [0.05]
 
 
 def test_dummy_coupling_counts_against_its_bit():
