@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lux_adc.toml
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all core sar layout update test check convert steps cross clean
+.PHONY: all core sar layout picture update test check convert steps mismatch cross clean
 
 all: core sar
 
@@ -26,6 +26,11 @@ layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lux_fgcore.tcl </dev/null
 
+# the datasheet's picture of the drawn core, committed
+PYTHON_EXE ?= python3
+picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/lux_fgcore.gds doc/lux_fgcore_layout.png
+
 update: all
 	cp build/core/lux_fgcore.spice spice/lux_fgcore.spice
 	cp build/sar/lux_sar.spice spice/lux_sar.spice
@@ -37,7 +42,7 @@ test:
 	iverilog -g2012 -o build/sar/sar_tb.vvp rtl/lux_sar.sv tests/sar_tb.sv
 	vvp -n build/sar/sar_tb.vvp
 
-check: all test
+check: all layout test
 	$(SIGNOFF) run $(CONFIG)
 
 # the eight bench voltages at the typical corner, two a run
@@ -50,7 +55,7 @@ steps: all
 	mkdir -p build/steps
 	for setting in 0 1; do \
 	  $(SIGNOFF) sim $(CONFIG) conversion --corner $(STEP_CORNERS) --at part=1,2,3,4 --at tight_steps=$$setting \
-	    -j 6 --out build/steps/tight_$$setting | tee build/steps/tight_$$setting.txt || exit 1; \
+	    -j 3 --out build/steps/tight_$$setting | tee build/steps/tight_$$setting.txt || exit 1; \
 	  for run in build/steps/tight_$$setting/spec/conversion/*/; do \
 	    echo "$$run: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
 	  done | tee -a build/steps/tight_$$setting.txt; \

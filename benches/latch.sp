@@ -51,14 +51,23 @@ while k lt 8
   let when_read = 120u + k*100u
   let level = -100
   meas tran level find v(decision) at=$&when_read
+  let wanted = polarity[k] gt 0
   if level lt -50
     let errors = errors + 1
   else
     let high = level gt half
-    let wanted = polarity[k] gt 0
     if high ne wanted
       let errors = errors + 1
     end
+  end
+
+  * Q itself must hold the decision through the reset half-period, while both StrongARM outputs are low,
+  * because the register's edge and the latch's reset come together
+  let held = -100
+  meas tran held find v(q) at=$&when_read
+  let held_high = held gt half
+  if held_high ne wanted
+    let errors = errors + 1
   end
 
   * delay on every decision that flips Q, falling CLK at the latch to Q past 10 or 90 % of VDD

@@ -82,7 +82,7 @@ set midband = $&midband_gain
 * output noise over the preamp's band and far beyond
 * A .save list leaves .noise with nothing to write, so it is lifted here. The analysis keeps only its spectra.
 save all
-noise v(dd,da) vin dec 20 1 1g
+noise v(xfront.dd,xfront.da) vin dec 20 1 1g
 setplot noise2
 let output_noise_mv = -100
 let output_noise_mv = onoise_total * 1000

@@ -12,20 +12,22 @@ xplate SAMPLE HALFN DACN0 DACN1 DACN2 DACN3 DACN4 DACN5 DACN6 DACN7 IN pin ph pb
 + VREF VDD VSS lux_plate
 
 * estimated wire loads
-* The core is about 120 um square and the logic sits beside it, so we take 0.1 fF/um of metal 2 over
-* substrate and a route of 50 to 300 um for each net.
-cwire_pin pin VSS 30f
-cwire_ph ph VSS 15f
-cwire_pb0 pb0 VSS 15f
-cwire_pb1 pb1 VSS 15f
-cwire_pb2 pb2 VSS 15f
-cwire_pb3 pb3 VSS 15f
-cwire_pb4 pb4 VSS 20f
-cwire_pb5 pb5 VSS 20f
-cwire_pb6 pb6 VSS 25f
-cwire_pb7 pb7 VSS 30f
+* The drawn core (334 x 86 um) is simulated from its extraction, which holds every wire inside it.
+* What stays estimated is the route from the other blocks to the core's ports and between the
+* blocks: 0.1 fF/um of metal 2 over substrate and about 100 um a net, since the plate drivers,
+* the preamplifier and the bias sit along the core's long side and the logic beside them.
+cwire_pin pin VSS 10f
+cwire_ph ph VSS 10f
+cwire_pb0 pb0 VSS 10f
+cwire_pb1 pb1 VSS 10f
+cwire_pb2 pb2 VSS 10f
+cwire_pb3 pb3 VSS 10f
+cwire_pb4 pb4 VSS 10f
+cwire_pb5 pb5 VSS 10f
+cwire_pb6 pb6 VSS 10f
+cwire_pb7 pb7 VSS 10f
 cwire_rst_fg RST_FG VSS 20f
-cwire_vr vr VSS 20f
+cwire_vr vr VSS 10f
 cwire_da da VSS 10f
 cwire_dd dd VSS 10f
 cwire_tail tail VSS 5f
