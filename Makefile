@@ -46,12 +46,12 @@ check: all layout test
 	$(SIGNOFF) run $(CONFIG)
 
 # the eight bench voltages at the typical corner, two a run
-convert: all
+convert: all layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at part=1,2,3,4
 
 # the conversion bench's step control against the tight setting, codes, EOC and run time of each run
 STEP_CORNERS := tt,ss_cold,ff_hot
-steps: all
+steps: all layout
 	mkdir -p build/steps
 	for setting in 0 1; do \
 	  $(SIGNOFF) sim $(CONFIG) conversion --corner $(STEP_CORNERS) --at part=1,2,3,4 --at tight_steps=$$setting \
@@ -60,6 +60,12 @@ steps: all
 	    echo "$$run: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
 	  done | tee -a build/steps/tight_$$setting.txt; \
 	done
+
+# mismatch of the whole converter, outside CI: four conversion parts over 10 fixed-seed samples at tt
+mismatch: all layout
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim studies/lux_adc_mismatch.toml conversion --corner tt --samples 10 --at part=1,2,3,4 \
+	  -j 6 --out build/mismatch/runs | tee build/mismatch/conversion.txt
 
 # cross corners, outside CI: slow and cold, and fast and hot at the low supply
 CROSS_BENCHES := bias latch plate offset
