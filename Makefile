@@ -55,7 +55,7 @@ steps: all layout
 	mkdir -p build/steps
 	for setting in 0 1; do \
 	  $(SIGNOFF) sim $(CONFIG) conversion --corner $(STEP_CORNERS) --at part=1,2,3,4 --at tight_steps=$$setting \
-	    -j 3 --out build/steps/tight_$$setting | tee build/steps/tight_$$setting.txt || exit 1; \
+	    -j 4 --out build/steps/tight_$$setting | tee build/steps/tight_$$setting.txt || exit 1; \
 	  for run in build/steps/tight_$$setting/spec/conversion/*/; do \
 	    echo "$$run: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
 	  done | tee -a build/steps/tight_$$setting.txt; \
@@ -67,14 +67,32 @@ mismatch: all layout
 	$(SIGNOFF) sim studies/lux_adc_mismatch.toml conversion --corner tt --samples 10 --at part=1,2,3,4 \
 	  -j 6 --out build/mismatch/runs | tee build/mismatch/conversion.txt
 
-# cross corners, outside CI: slow and cold, and fast and hot at the low supply
-CROSS_BENCHES := bias latch plate offset
+# cross corners, outside CI: each block's shortest bench and one conversion at the crossings of the ranges
+# Every run goes on after a miss, so that the record is whole, and the target fails at the end.
+# The droop row sweeps the supply itself, so its runs name each corner's supply.
+CROSS_CONFIG := cross/lux_adc_cross.toml
+CROSS_CORNERS := slow_cold_nominal_rc fast_hot_low_supply slow_cold_low_rc fast_hot_high_rc
+CROSS_BENCHES := bias latch plate offset noise
 cross:
 	mkdir -p build/cross
+	status=0; \
 	for bench in $(CROSS_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold | tee build/cross/$$bench.ss_cold.txt || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 | tee build/cross/$$bench.ff_hot_1v62.txt || exit 1; \
-	done
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $$(echo $(CROSS_CORNERS) | tr ' ' ,) -j 2 \
+	    --out build/cross/$$bench >build/cross/$$bench.txt 2>&1 || status=1; \
+	  cat build/cross/$$bench.txt; \
+	done; \
+	$(SIGNOFF) sim $(CROSS_CONFIG) droop --corner slow_cold_nominal_rc,fast_hot_low_supply,slow_cold_low_rc \
+	  --at vdd=1.62 -j 2 --out build/cross/droop_low_supply >build/cross/droop_low_supply.txt 2>&1 || status=1; \
+	cat build/cross/droop_low_supply.txt; \
+	$(SIGNOFF) sim $(CROSS_CONFIG) droop --corner fast_hot_high_rc --at vdd=1.98 -j 2 \
+	  --out build/cross/droop_high_supply >build/cross/droop_high_supply.txt 2>&1 || status=1; \
+	cat build/cross/droop_high_supply.txt; \
+	for corner in $(CROSS_CORNERS); do \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) conversion --corner $$corner --at part=1 -j 1 \
+	    --out build/cross/conversion_$$corner >build/cross/conversion_$$corner.txt 2>&1 || status=1; \
+	  cat build/cross/conversion_$$corner.txt; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ rclk clk_source clk 1k
 xlatch dd da clk q qb vdd 0 lux_latch
 .ic v(q)=0 v(qb)={vdd}
 
-.save v(vr) v(tail) i(vpreamp)
+.save v(vr) v(tail) v(xbias.cascode) i(vpreamp)
 
 .control
 set num_threads=1
@@ -37,10 +37,12 @@ let supply = -i(vpreamp)
 let vr_v = -1
 let tail_vds_v = -1
 let itail = -1
+let branch_vds_v = -1
 meas tran vr_v find v(vr) at=15u
 meas tran tail_vds_v find v(tail) at=15u
 meas tran itail find supply at=15u
-if vr_v <= 0 | tail_vds_v <= 0 | itail <= 0
+meas tran branch_vds_v find v(xbias.cascode) at=15u
+if vr_v <= 0 | tail_vds_v <= 0 | itail <= 0 | branch_vds_v <= 0
   echo "bias: operating point not measured"
   quit 1
 end
@@ -50,5 +52,8 @@ let tail_ua = itail * 1e6
 echo "vr_v = $&vr_v"
 echo "tail_vds_v = $&tail_vds_v"
 echo "tail_ua = $&tail_ua"
+
+* the cascoded branch's V_DS, which should follow the tail's
+echo "branch_vds_v = $&branch_vds_v"
 .endc
 .end

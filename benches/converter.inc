@@ -34,13 +34,18 @@ xhost8 0 eoc 0 0 host host q8 sky130_fd_sc_hd__dfxtp_1
 
 * step control for the kit's flip-flops
 * Their netlists carry no parasitics, so their inner nodes are a fraction of a femtofarad. The charge
-* tolerance must suit such nodes, and breakpoints 1 us, 100 ns, 10 ns and 1 ns ahead of every clock edge
-* shrink the step before the edge. Entering an edge straight from a long step, the integrator flips their
-* latches on the wrong edge. With those breakpoints the default truncation tolerance keeps the codes and
-* EOC spacing of trtol=0.5 (make steps compares the two) at about half the time points.
+* tolerance must suit such nodes. Breakpoints 1 us, 100 ns, 10 ns and 1 ns ahead of every clock edge shrink
+* the step before the edge, and eight more from 0.5 to 8 ns after it keep it short while the flip-flops
+* switch. Entering an edge from a long step, or leaving it with a step that the default truncation
+* tolerance lets grow, the integrator flips their latches on the wrong edge. With both sets the default
+* trtol keeps the codes and EOC spacing of trtol=0.5 (make steps compares the two).
 .options klu method=gear reltol=1e-3 chgtol=1e-16
 vsteps steps 0 pulse(0 1 49u 0.9u 0.009u 0.09u 50u)
 rsteps steps 0 1meg
+vafter1 after1 0 pulse(0 1 50.0005u 1n 1.5n 3n 50u)
+rafter1 after1 0 1meg
+vafter2 after2 0 pulse(0 1 50.001u 1n 2n 4n 50u)
+rafter2 after2 0 1meg
 
 * tight_steps = 1 sets trtol=0.5, the setting that the first conversions were signed off with
 .param tight_steps = 0

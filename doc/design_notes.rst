@@ -60,3 +60,73 @@ Reading the plate voltage at the reset edge itself caught a 0.28 mV dip from the
 read as 0.27 mV of offset with no mismatch. The reference is now read 0.1 us before the edge. At the
 simulator's default tolerances the latch also decided wrongly with 15 mV across its inputs, so the offset
 bench sets ``reltol=1e-4`` and ``trtol=1``.
+
+MSB carry read -0.12 unit on the first drawn core
+-------------------------------------------------
+
+The first extraction of lux_fgcore gave a carry excess of -0.123 unit at bit 7, over the 0.1 unit budget,
+with bits 4 to 6 each about 0.02 to 0.035 unit heavy. Each unit's shield hole then ran down over all of its
+row's metal 1 tracks, and the tracks were in name order, so every bus showed through every hole of every row
+that it ran under. A bus then gains coupling by the rows it visits and not by its units, which is the D2 case
+on a smaller scale. The tracks now run in order of weight (PIN, PB7 down to PB0, VSS), and each hole reaches
+down to its own unit's track only. A bus then shows only through the holes of lighter bits, which adds about
+j crossings at carry j. The extracted core gives -0.023 unit worst at tt and -0.028 at ff_hot, and the ratio
+of C_IN to the DAC is -0.04 to -0.05 % (core_ratios bench, three corners).
+
+Which capacitance a carry counts
+--------------------------------
+
+The terminating unit sits on VSS, so the extracted capacitance from the active gate to VSS holds every wire
+that runs over the VSS shield, about 8 units' worth. Counted as the terminating unit's excess, it would shift
+every carry by the same 8 units. The terminating unit never switches, so it has no part in a carry's step.
+scripts/core_ratios.py therefore takes the carry at bit j as the excess of bit j less the excesses of the bits
+below it, takes the DAC's total as its bits plus one extracted unit, and prints the terminating unit's excess
+for information only.
+
+Noise bench stopped after the front end moved into one subcircuit
+-----------------------------------------------------------------
+
+Once the blocks moved into lux_frontend, the noise bench's ``noise v(dd,da)`` named nodes that no longer
+existed at the top. ngspice did not report an unknown node. It stopped with "incomplete CKTunsetup()" after the
+AC run. The output now names ``xfront.dd`` and ``xfront.da``.
+
+Latch bench passed with a NAND SR stage
+---------------------------------------
+
+Planting the NAND SR stage of review case R4 in a copy, the latch bench still read no error at tt. The kit
+flip-flop samples CMP at the rising clock edge, and the StrongARM's outputs reach the NAND stage a few
+nanoseconds after it, so the register still caught the decision by a race. In a NAND stage Q and QB both go
+high for the rest of the reset half-period, so the bench now also reads Q itself 20 us into each reset phase
+and counts a wrong level as an error. The NOR stage holds there, and the planted NAND stage gives 4 errors.
+
+Droop read a step artefact of 0.13 mV
+-------------------------------------
+
+With the trapezoidal rule and a 5 us step the gates ring from point to point after the plates' step at the MSB
+trial, and the droop figure is a difference of two single points. At ff_hot it read -0.144 mV, of which about
+0.13 mV was this ringing. The hold deck that the droop and core_droop benches share now integrates with gear,
+and ff_hot reads -0.064 and +0.065 mV. About 90 % of what remains is gmin (1e-12 S) across the 0.29 V between
+the gates. With gmin at 1e-13 the differential current is 28 fA, from the reset switches' drain junctions,
+which are equal on the two gates and mostly cancel.
+
+Reading the extracted core
+--------------------------
+
+The extracted netlist of lux_fgcore (``signoff extract signoff/lux_fgcore.toml``) was read once. The pair keeps
+four devices a side, each 4/2 um with its own junction areas, and the reset switches are 2/0.5 um. Every MIM
+unit is its own instance with its own w and l (no multiplier), so each draws its own mismatch: 256 on PIN, 128
+down to 1 on PB7 to PB0, one on VSS as the terminating unit, one 2.08 x 2.075 um on PH, 512 and one half unit
+on the dummy gate, and 194 ring units with both plates on VSS. Magic adds 105 wiring capacitances, the largest
+from the gates to VSS (0.72 pF on the dummy, 0.17 pF on the active) and from PIN and PB7 to the active gate
+(0.27 and 0.14 pF, about 1.07 fF a unit on each).
+
+Default truncation tolerance lost flip-flop edges at ss_cold and ff_hot
+-----------------------------------------------------------------------
+
+With trtol at its default and breakpoints only ahead of each clock edge, the conversion bench ran in 3 to 4
+minutes a part and gave the right codes at tt, but at ff_hot every part ended early (first EOC at 0.85 ms,
+code 128 for 0.050 V) and at ss_cold part 4 read code 208 for 0.530 V. The period counter had skipped
+periods. After the edge the loose tolerance let the step grow while the flip-flops' inner latches were still
+switching. trtol=2 cured both cases at 7.1 to 7.5 minutes a run. Eight more breakpoints, 0.5 to 8 ns after
+every edge, cured them at the default tolerance in 3.2 to 3.7 minutes with other runs on the machine, and
+that is the setting now. ``make steps`` compares it with trtol=0.5 over all four parts at the three corners.

@@ -97,7 +97,104 @@ A second reading of the architecture, against the specification alone, found one
        drawn metal adds unequal coupling to C_IN's units and the DAC's. Two percent more on C_IN reads about
        5 LSB high at 1.15 V.
      - serious
-     - Once the core is drawn, its cell entry names the layout, so the sign-off extracts it and the
-       conversion, offset and model benches simulate the extracted netlist. A missing layout then fails the
-       run.
-     - not built yet; listed as pending until the core is drawn
+     - The core's cell entry names its layout, so the sign-off extracts it and every bench that holds the
+       core simulates the extracted netlist. A missing layout fails them.
+     - conversion, stack, offset, droop and noise benches on the extracted core; the ``core_ratio`` and
+       ``core_carry`` rows
+
+Review of the first landing
+---------------------------
+
+The landed converter was read again as a whole: every netlist, the benches, one conversion's waveforms and a
+fresh-clone CI run. The search converged as planned, and held-out inputs, a cross corner and a reset in
+mid-search gave the expected codes. These cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - One conversion run over all eight voltages took 33 minutes a corner, which held CI at 40 minutes
+       before the drawn core and the faults were added.
+     - serious
+     - Each run converts two voltages from power-up, four parts for the conversion rows and three for the
+       stack. The step control runs at trtol's default with gear and the clock-edge breakpoints, and
+       ``make steps`` compares it once with the tight setting at all three corners.
+     - ``make steps`` (design notes) and the run times in the README
+   * - L2
+     - The analog blocks and their wire estimates were wired in three places, so drawing the core would
+       need three matching edits.
+     - moderate
+     - One subcircuit, lux_frontend, holds the blocks and the wires between them. The top, the front-end
+       include of the benches and the hold deck of the droop benches instantiate it.
+     - every analog bench
+   * - L3
+     - The nets between lux_sar's kit cells carried no wire load.
+     - moderate
+     - The netlist generator adds 1.5 fF plus 1 fF for each input pin to every net.
+     - generator tests; conversion bench codes and EOC spacing
+   * - L4
+     - At ff, 85 C and 1.62 V, 6 of 30 samples had a preamplifier gain below 6.
+     - moderate
+     - See doc/cross_corners.rst.
+     - ``make cross``
+   * - L5
+     - The input gate's PMOS has its n-well on IN, and the well's diode was not in the schematic.
+     - moderate
+     - lux_plate carries the kit's n-well diode on IN, sized for a 9 x 2 um well. The plate bench prints the
+       well's current (1.6 pA at ff_hot) and its effect on the code (0.0003 LSB).
+     - plate bench
+   * - L6
+     - VR took 40 to 75 us to recover after each reset against an aim of 20 us.
+     - minor
+     - VR is common to both gates, so what counts is their difference 1 us before each sampling edge. The
+       conversion and stack benches print it over one LSB at the gate, and rows hold it within 0.1 LSB.
+     - ``reset_spread`` and ``reset_spread_stack`` rows
+
+Review of the drawn-core plan
+-----------------------------
+
+The plan for drawing the core was read against the kit's files before any layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit holds two MIM mismatch figures, 0.47 % um in the models that the sign-off simulates and
+       2.8 % um in the ngspice model of its reference library. Under the larger a 2 x 2 um unit gives 0.23 LSB
+       of DNL sigma at code 127, and most 30-sample sets would miss the DNL row.
+     - serious
+     - Unit of 3 x 3 um (0.15 LSB sigma) and a half unit of 2.08 x 2.075 um. C_IN is 5.1 pF.
+     - every row rerun at three corners; the stack bench at ss_cold and 100 nA; the linearity bench once
+       built
+   * - D2
+     - With every bus under every column, each bus couples to the gate by the same amount whatever its bit,
+       which takes DNL to about -1 LSB at code 127.
+     - serious
+     - Buses on metal 1 under a VSS metal 2 shield, opened at each unit's own via stack, and the gate's
+       metal 4 on the capm footprints. Tracks run in order of weight, and each hole reaches only its own
+       track (design notes).
+     - ``core_carry`` row, all three corners
+   * - D3
+     - Four parts alone still left about 200 core-minutes and a stack run over the 10-minute cap.
+     - moderate
+     - Stack in three parts, a faster step setting checked against the tight one, and a timed CI.
+     - run times in the README
+   * - D4
+     - A capm plate can only be reached from metal 4, so ring units need VSS on metal 4, and Magic and
+       KLayout disagree on via spacing round capm.
+     - moderate
+     - Each ring unit strapped to VSS on its own tab, a gap in the ring for the gate's exit, and the
+       stricter rule of the two decks drawn.
+     - DRC in both decks and LVS of lux_fgcore

@@ -10,16 +10,32 @@ Xdiode3 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 * IBIAS and VBN are separate pins, so an always-on nfet closes the diode. It carries no DC current.
 Xtie IBIAS VDD VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS mirror into the PMOS diode, 100 nA
-Xbranch1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbranch2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbranch3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* PMOS diode, the unit of the preamp's current sources
-Xpdiode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS mirror into the VR feed's PMOS diode, 100 nA
+* VR has a mirror of its own, since the cascode below takes its gate from VR, and one mirror for both would
+* leave a state in which no current flows.
+Xfeedbranch1 feedgate VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfeedbranch2 feedgate VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfeedbranch3 feedgate VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfeeddiode feedgate feedgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VR feed, 100 nA
-Xfeed VR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeed VR feedgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascoded NMOS mirror into the PMOS diode, 100 nA
+* The units lose about 1 % of current for each 0.1 V less V_DS at every length the kit bins from 8 to 20 um,
+* and without the cascode their V_DS was VDD less the PMOS diode's V_SG. The cascode has a pair half's current
+* density and its gate on VR, so it holds the units near the tail's V_DS at every supply and corner, and the
+* two mirrors keep their ratio.
+Xbranch1 cascode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbranch2 cascode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbranch3 cascode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcascode1 VBP VR cascode VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcascode2 VBP VR cascode VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS diode, the unit of the preamp's current sources
+* It is 11 % narrower than a source unit, so that the sources carry 2.13 times the branch and leave the diodes
+* 15 % of each half. With the branch at the tail's V_DS, equal widths would leave them 20 %.
+Xpdiode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.78 l=20 ad=0.52 as=0.52 pd=4.14 ps=4.14
 
 * VR generator
 * The bottom device is the weaker one on purpose. The self-cascode node sits near UT ln(1 + S_replica/S_bottom)
