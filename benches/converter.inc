@@ -36,10 +36,11 @@ xhost8 0 eoc 0 0 host host q8 sky130_fd_sc_hd__dfxtp_1
 * Their netlists carry no parasitics, so their inner nodes are a fraction of a femtofarad. The charge
 * tolerance must suit such nodes. Breakpoints 1 us, 100 ns, 10 ns and 1 ns ahead of every clock edge shrink
 * the step before the edge, and eight more from 0.5 to 8 ns after it keep it short while the flip-flops
-* switch. Entering an edge from a long step, or leaving it with a step that the default truncation
-* tolerance lets grow, the integrator flips their latches on the wrong edge. With both sets the default
-* trtol keeps the codes and EOC spacing of trtol=0.5 (make steps compares the two).
-.options klu method=gear reltol=1e-3 chgtol=1e-16
+* switch. Entering an edge from a long step, or leaving it with a step that a loose truncation tolerance
+* lets grow, the integrator flips their latches on the wrong edge. At trtol's default of 7 that still
+* happened in one of the four parts at tt, so we run at trtol=2, which make steps compares with trtol=0.5
+* at the three corners.
+.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=2
 vsteps steps 0 pulse(0 1 49u 0.9u 0.009u 0.09u 50u)
 rsteps steps 0 1meg
 vafter1 after1 0 pulse(0 1 50.0005u 1n 1.5n 3n 50u)

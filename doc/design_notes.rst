@@ -128,5 +128,7 @@ minutes a part and gave the right codes at tt, but at ff_hot every part ended ea
 code 128 for 0.050 V) and at ss_cold part 4 read code 208 for 0.530 V. The period counter had skipped
 periods. After the edge the loose tolerance let the step grow while the flip-flops' inner latches were still
 switching. trtol=2 cured both cases at 7.1 to 7.5 minutes a run. Eight more breakpoints, 0.5 to 8 ns after
-every edge, cured them at the default tolerance in 3.2 to 3.7 minutes with other runs on the machine, and
-that is the setting now. ``make steps`` compares it with trtol=0.5 over all four parts at the three corners.
+every edge, cured them at the default tolerance in 3.2 to 3.7 minutes with other runs on the machine, but then
+tt part 1 read 229 for 1.150 V, with bit 4 lost. The bench now keeps both sets of breakpoints and runs at
+trtol=2, which gave 245 there in 6.4 minutes with six other runs on the 8 cores. ``make steps`` compares it
+with trtol=0.5 over all four parts at the three corners.
