@@ -132,3 +132,16 @@ every edge, cured them at the default tolerance in 3.2 to 3.7 minutes with other
 tt part 1 read 229 for 1.150 V, with bit 4 lost. The bench now keeps both sets of breakpoints and runs at
 trtol=2, which gave 245 there in 6.4 minutes with six other runs on the 8 cores. ``make steps`` compares it
 with trtol=0.5 over all four parts at the three corners.
+
+Preamplifier gain fell on the low supply at ff, 85 C
+----------------------------------------------------
+
+At ff, 85 C and 1.62 V, 9 of 30 mismatch samples on the extracted core had a preamplifier gain below 6 (least
+5.54). A probe of lux_bias with both gates on VR showed the cause. The NMOS branch that feeds the PMOS mirror
+had VDD less the mirror's V_SG across it, 0.90 V at 1.98 V and 0.55 V at 1.62 V, and lost 3 % of its current
+over that drop while the tail lost 0.4 %. The preamplifier's current sources then carried less, and the
+diodes' share rose from 0.153 to 0.176. A longer branch device loses the same 3 % from 8 to 20 um. The branch
+now has a cascode gated by VR, which holds it at the tail's V_DS, VR is fed from a mirror of its own so that the
+cascode has no state with no current, and the PMOS diodes are narrowed from 2 to 1.78 um to bring the share
+back to 0.143 to 0.150. The least gain of 30 samples at that corner is now 6.60, and the row
+``preamp_gain_low_supply`` keeps the case in CI. The extra mirror adds 100 nA.

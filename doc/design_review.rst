@@ -141,8 +141,10 @@ mid-search gave the expected codes. These cases were found.
    * - L4
      - At ff, 85 C and 1.62 V, 6 of 30 samples had a preamplifier gain below 6.
      - moderate
-     - See doc/cross_corners.rst.
-     - ``make cross``
+     - The bias branch that feeds the PMOS mirror lost 3 % of its current as its V_DS fell on the low supply.
+       It now has a cascode gated by VR, VR has its own mirror, and the load diodes are 1.78 um wide. The
+       least gain of 30 samples there is 6.60.
+     - ``preamp_gain_low_supply`` row (30 samples at ff_hot and 1.62 V); ``make cross``
    * - L5
      - The input gate's PMOS has its n-well on IN, and the well's diode was not in the schematic.
      - moderate

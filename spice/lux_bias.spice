@@ -22,10 +22,10 @@ Xfeeddiode feedgate feedgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as
 Xfeed VR feedgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascoded NMOS mirror into the PMOS diode, 100 nA
-* The units lose about 1 % of current for each 0.1 V less V_DS at every length the kit bins from 8 to 20 um,
-* and without the cascode their V_DS was VDD less the PMOS diode's V_SG. The cascode has a pair half's current
-* density and its gate on VR, so it holds the units near the tail's V_DS at every supply and corner, and the
-* two mirrors keep their ratio.
+* The units lose about 1 % of current for each 0.1 V less V_DS, at every length from 8 to 20 um. Without the
+* cascode their V_DS would be VDD less the PMOS diode's V_SG, which moves 0.36 V over the supply range and would
+* move the diodes' share from 0.153 to 0.176 at ff, 85 C. The cascode has about a pair half's current density
+* and its gate on VR, so it holds the units within 7 mV of the tail's V_DS, and the two mirrors keep their ratio.
 Xbranch1 cascode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbranch2 cascode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbranch3 cascode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -89,6 +89,19 @@ same run.
 The cross corners outside CI are in doc/cross_corners.rst. There the preamplifier's gain falls below 6 in 6 of
 30 mismatch samples at ff, 85 C on a 1.62 V supply, which stays open. Open items are listed in signoff/pending.
 
+## Layout
+
+The floating-gate core is drawn by one Magic script, layout/lux_fgcore.tcl (`make layout`). The two arrays of
+16 by 32 units flank the pair and the reset switches, with a ring of units strapped to VSS round each. The
+active array holds C_IN and the DAC in a checkerboard, each bit spread point-symmetrically about the centre,
+and the dummy array mirrors it with every plate on VSS. The bottom-plate buses run on metal 1 under a metal 2
+shield on VSS. The core measures 334 x 86 um (28,551 um2, core_area from the sign-off's LVS). DRC is clean in
+KLayout's deck and Magic's full rules, and LVS matches 1036 devices and 16 ports.
+
+![lux_fgcore](doc/lux_fgcore_layout.png)
+
+The picture is drawn from the GDS by scripts/layout_png.py (`make picture`).
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys,
