@@ -43,7 +43,9 @@ test:
 	vvp -n build/sar/sar_tb.vvp
 
 check: all layout test
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in signoff/lux_fgcore.toml $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 # the eight bench voltages at the typical corner, two a run
 convert: all layout
@@ -54,8 +56,8 @@ STEP_CORNERS := tt,ss_cold,ff_hot
 steps: all layout
 	mkdir -p build/steps
 	for setting in 0 1; do \
-	  $(SIGNOFF) sim $(CONFIG) conversion --corner $(STEP_CORNERS) --at part=1,2,3,4 --at tight_steps=$$setting \
-	    -j 4 --out build/steps/tight_$$setting | tee build/steps/tight_$$setting.txt || exit 1; \
+	  $(SIGNOFF) sim studies/lux_adc_steps.toml conversion --corner $(STEP_CORNERS) --at part=1,2,3,4 \
+	    --at tight_steps=$$setting -j 4 --out build/steps/tight_$$setting | tee build/steps/tight_$$setting.txt || exit 1; \
 	  for run in build/steps/tight_$$setting/spec/conversion/*/; do \
 	    echo "$$run: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
 	  done | tee -a build/steps/tight_$$setting.txt; \
@@ -65,7 +67,7 @@ steps: all layout
 mismatch: all layout
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim studies/lux_adc_mismatch.toml conversion --corner tt --samples 10 --at part=1,2,3,4 \
-	  -j 6 --out build/mismatch/runs | tee build/mismatch/conversion.txt
+	  -j 5 --out build/mismatch/runs | tee build/mismatch/conversion.txt
 
 # cross corners, outside CI: each block's shortest bench and one conversion at the crossings of the ranges
 # Every run goes on after a miss, so that the record is whole, and the target fails at the end.

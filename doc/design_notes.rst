@@ -145,3 +145,33 @@ now has a cascode gated by VR, which holds it at the tail's V_DS, VR is fed from
 cascode has no state with no current, and the PMOS diodes are narrowed from 2 to 1.78 um to bring the share
 back to 0.143 to 0.150. The least gain of 30 samples at that corner is now 6.60, and the row
 ``preamp_gain_low_supply`` keeps the case in CI. The extra mirror adds 100 nA.
+
+Step control against trtol=0.5
+------------------------------
+
+``make steps`` ran the conversion bench's four parts at tt, ss_cold and ff_hot once at the bench's setting
+(trtol=2 with breakpoints on both sides of every clock edge) and once at trtol=0.5, on the extracted core with
+seven or eight runs sharing the 8 cores. The 24 codes agree exactly, each the nearest code to its voltage,
+and every EOC comes at 1.150 and 2.150 ms in both, so the spacing is 1 ms to within 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Codes (parts 1 to 4)
+     - Run time, tt
+     - Run time, ss_cold
+     - Run time, ff_hot
+   * - trtol=2
+     - 11 245, 215 45, 79 181, 147 113
+     - 469 to 489 s
+     - 398 to 458 s
+     - 409 to 440 s
+   * - trtol=0.5
+     - the same
+     - 588 to 639 s
+     - 645 to 718 s
+     - 577 to 745 s
+
+At trtol=2 a run takes 6.6 to 8.2 minutes on a full machine, or 2.9 to 3.6 minutes a simulated millisecond,
+against the 7 minutes and 3 minutes aimed at. That miss is listed in signoff/pending.
