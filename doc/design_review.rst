@@ -73,9 +73,8 @@ last column names the run in this project that covers it.
      - About 1300 BSIM4 devices over 8.1 ms take 6 to 13 minutes a corner, and faults that rerun the error
        rows at every corner would multiply that.
      - moderate
-     - The conversion bench saves only what it measures. Planted faults aim at short benches. The budget of
-       10 minutes a corner is not met, because the kit's logic cells need fine steps at every clock edge
-       (see the design notes).
+     - The conversion bench saves only what it measures, and planted faults aim at short benches and LVS.
+       Since case L1 each run converts two voltages and takes 6 to 8 minutes, inside the 10-minute budget.
      - run times in the README
 
 Second review

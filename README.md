@@ -51,22 +51,26 @@ edge that starts the next conversion.
 
 ## Results
 
-Every figure below comes from the schematic (the core is not drawn yet), from the sign-off run that
-`make check` starts, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
-ff_hot (ff, 1.98 V, 85 C). The run name is the bench that printed the figure.
+Every figure below comes from the sign-off run that `make check` starts (`.ci/run` on a fresh clone), at the
+corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Every
+bench that holds the core simulates its extracted netlist (lux_fgcore from build/gds/lux_fgcore.gds, with
+wiring capacitance), and the other blocks are schematics with estimated wire loads. The bench named is the run
+that printed the figure, under build/signoff/lux_adc/spec/.
 
-| Row | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| error_typical | within 2 LSB | -0.47 to +0.33 LSB | tt | conversion |
-| error | within 4 LSB | -0.47 to +0.33 LSB | each corner | conversion |
-| stack_error | within 3 LSB | -0.45 to +0.49 LSB | each corner | stack |
-| offset_sigma | at most 3 mV | 2.06 mV | tt, 30 samples | offset |
-| droop | within 2.3 mV | -0.36 to +0.13 mV | ff_hot at 1.62 and 1.98 V | droop |
-| power | at most 6 uW | 1.45 uW | tt | conversion |
-| power_stretch | at most 3 uW | 1.45 uW | tt | conversion |
-| noise_stretch | at most 1 mV | 0.21 to 0.30 mV, an estimate from .noise | each corner | noise |
-| dnl, missing_codes, model_agreement | | not built yet | | |
-| logic_bench, logic_reset, flow rows | | not built yet | | |
+| Row | Limit | Result | Where | Core | Bench |
+|---|---|---|---|---|---|
+| error_typical | within 2 LSB | -0.47 to +0.33 LSB | tt, four parts | extracted | conversion |
+| error | within 4 LSB | -0.47 to +0.33 LSB | each corner, four parts | extracted | conversion |
+| stack_error | within 3 LSB | -0.51 to +0.33 LSB | each corner, three parts | extracted | stack |
+| offset_sigma | at most 3 mV | 1.65 mV | tt, 30 samples | extracted | offset |
+| droop | within 2.3 mV | -0.064 to +0.065 mV | ff_hot at 1.62 and 1.98 V | extracted | droop |
+| power | at most 6 uW | 1.64 uW | tt | extracted | conversion |
+| power_stretch | at most 3 uW | 1.64 uW | tt | extracted | conversion |
+| noise_stretch | at most 1 mV | 0.18 to 0.28 mV, an estimate from .noise | each corner | extracted | noise |
+| core_droop | within 2.3 mV | -0.064 to +0.065 mV | each corner | extracted, core alone | core_droop (signoff/lux_fgcore.toml) |
+| core_area | reported | 28,551 um2 | | drawn | LVS of lux_fgcore |
+| dnl, missing_codes, model_agreement | | not built yet | | | |
+| logic_bench, logic_reset, flow rows | | not built yet | | | |
 
 The eight bench voltages give the same codes at every corner, each the nearest code to V_IN / 4.6875 mV:
 
@@ -74,20 +78,29 @@ The eight bench voltages give the same codes at every corner, each the nearest c
 |---|---|---|---|---|---|---|---|---|
 | code | 11 | 245 | 45 | 215 | 79 | 181 | 113 | 147 |
 
-The project's own rows guard the failing cases of the design review (doc/design_review.rst). All are met in the
+Over 10 mismatch samples at tt they stay within -1.07 and +0.93 LSB (doc/mismatch.rst, `make mismatch`).
+
+The project's own rows guard the failing cases of the design reviews (doc/design_review.rst). All are met in the
 same run.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| preamp_gain | at least 6 | 6.94 to 7.78 over the corners, 6.51 least of 30 samples at tt | offset |
-| diode_share | at least 0.10 | 0.153 to 0.175 over the corners, 0.132 least of 30 samples at tt | offset |
-| latch_decisions | no error | 0 errors on +0.5 mV and -0.5 mV | latch |
-| tail_headroom | at least 0.12 V | 0.144 V at ss_cold, 0.171 V least of 30 samples at tt | bias |
-| plate_settling | within 0.47 mV | 9.5 uV worst | plate |
+| preamp_gain | at least 6 | 7.09 to 9.42 over the corners, 7.56 least of 30 samples at tt | offset |
+| preamp_gain_low_supply | at least 6 | 6.60 least of 30 samples at ff, 85 C and 1.62 V | offset |
+| diode_share | at least 0.10 | 0.143 to 0.150 over the corners, 0.121 least of 30 samples at tt | offset |
+| latch_decisions | no error | 0 errors on +0.5 mV and -0.5 mV, and Q holds through each reset | latch |
+| tail_headroom | at least 0.12 V | 0.144 V at ss_cold, 0.170 V least of 30 samples at tt | bias |
+| plate_settling | within 0.47 mV | 11 uV worst | plate |
 | plate_overlap | 0 ns | 0 ns | plate |
+| core_ratio | within 0.3 % | -0.051 to -0.037 % | core_ratios (extracted core) |
+| core_carry | within 0.1 unit | -0.028 to +0.002 unit | core_ratios (extracted core) |
+| reset_spread | within 0.1 LSB | at most 0.0005 LSB | conversion |
+| reset_spread_stack | within 0.1 LSB | at most 0.0003 LSB | stack |
 
-The crossing corners outside CI are in doc/cross_corners.rst, where every row is met. Open items are listed in
-signoff/pending.
+Two planted faults are caught in the same run: a NAND SR stage in the latch (tests/faults/latch_nand_sr.patch,
+by latch_decisions) and one unit of bit 6 drawn on bit 5's bus (tests/faults/layout_bit6_on_bit5.patch, by
+LVS). The crossing corners outside CI are in doc/cross_corners.rst, where every row is met. Open items are
+listed in signoff/pending.
 
 ## Layout
 
@@ -128,17 +141,19 @@ with the tight setting at the three corners.
 
 ## Run times
 
-Two whole runs of `.ci/run` on a fresh clone took 42 and 43 minutes on 8 cores, 2486 s and 2561 s of it in
-`make check`. The conversion bench dominates at
-33 to 34 minutes a corner, the three corners running side by side. The stack bench takes 10 to 11 minutes a
-corner and an offset sample about 20 s. The 10 minutes a corner that the design review budgeted for the
-conversion bench is not met, because the kit's logic cells need fine time steps at every clock edge (see
-doc/design_notes.rst).
+A whole run of `.ci/run` on a fresh clone with an empty HOME took 1354 s (22.6 minutes) on 8 cores, and both
+configurations ended as they should: SIGNOFF PASS for lux_fgcore and SIGNOFF OPEN for lux_adc, whose open rows
+are all on the pending list. The conversion and stack benches dominate. Their 21 two-conversion runs took 346
+to 478 s each, side by side, which misses the 7 minutes aimed at in the slower runs (listed in
+signoff/pending). An offset sample takes about 20 s, and DRC, LVS and extraction of the core take seconds.
+`make steps` records the step-control comparison behind these times in doc/design_notes.rst.
 
 ## Notes
 
 - The kit's standard-cell netlists carry no junction areas or parasitics. Every MOSFET of our own blocks has
-  ad, as, pd and ps, and the wires between blocks carry estimated loads in spice/lux_adc.spice.
+  ad, as, pd and ps. The routes between blocks carry estimated loads in spice/lux_frontend.spice, and the
+  nets between lux_sar's cells 1.5 fF plus 1 fF for each input pin, from scripts/sar_netlist.py. Wiring inside
+  the core comes from its extraction.
 - Noise is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in
   a transient run. The noise bench integrates the preamplifier's output noise, including the reset switches'
   kT/C, and refers it to IN through the midband gain.
