@@ -175,3 +175,13 @@ and every EOC comes at 1.150 and 2.150 ms in both, so the spacing is 1 ms to wit
 
 At trtol=2 a run takes 6.6 to 8.2 minutes on a full machine, or 2.9 to 3.6 minutes a simulated millisecond,
 against the 7 minutes and 3 minutes aimed at. That miss is listed in signoff/pending.
+
+Reset released inside the flip-flops' removal time
+--------------------------------------------------
+
+In 2 of 10 mismatch samples at tt the first EOC came one period early (``make mismatch``). The second stage of
+the reset synchronizer rose just after a rising clock edge and released every other flip-flop a few hundred
+picoseconds after that same edge, which is within their removal time, and with those samples' mismatch the
+period counter counted the edge. A falling-edge stage now follows the synchronizer, so the logic is released
+half a period from any rising edge and starts at the same rising edge as before. The same 10-sample run of
+part 1 then put every first EOC at 1.150 ms.

@@ -54,6 +54,9 @@ sign-off's 10 minutes, because the CI run had started beside it on the same core
 part have 9 samples.
 
 In samples 3 and 6 the first EOC came at 1.05 ms and not 1.15 ms, in every part. The reset synchronizer
-releases the SAR's flip-flops just after a rising clock edge, and in those samples the counter already counts
-that edge. The codes were right, since the whole sequence only starts one period earlier, but the release is
-a race at the flip-flops' removal time. It is listed in signoff/pending until it is moved off the edge.
+released the SAR's flip-flops just after a rising clock edge, within their removal time, and in those samples
+the counter already counted that edge. The codes were right, since the whole sequence only started one period
+earlier. A falling-edge stage now releases the logic half a period away from the rising edges (design notes).
+Part 1 over 10 samples again (build/try/mm_fix, with the new logic netlist, whose extra flip-flop shifts every
+sample's draw) put every first EOC at 1.150 ms, with codes 10 to 11 and 245 to 246. The table above is from the
+run before that change.

@@ -3,7 +3,7 @@
 // tried from bit 7 down, each kept or cleared by the comparator at the following rising edge. The
 // result loads and EOC pulses for one period as the counter wraps to period 0, which also returns
 // every DAC plate to VSS. RST_N low holds period 0, and its release passes through a two-flop
-// synchronizer.
+// synchronizer and a falling-edge stage.
 
 module lux_sar (
     input  logic       clk,
@@ -18,7 +18,9 @@ module lux_sar (
 );
 
     // reset synchronizer
-    // The first stage samples RST_N itself rather than a constant 1, so no tie cell is needed.
+    // The first stage samples RST_N itself rather than a constant 1, so no tie cell is needed. A falling-edge
+    // stage releases the rest of the logic half a period away from the rising edges, because a release just
+    // after a rising edge falls inside the flip-flops' removal time and some mismatch samples counted that edge.
     logic [1:0] sync;
     logic       reset_n;
 
@@ -26,7 +28,9 @@ module lux_sar (
         if (!rst_n) sync <= 2'b00;
         else        sync <= {sync[0], rst_n};
 
-    assign reset_n = sync[1];
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) reset_n <= 1'b0;
+        else        reset_n <= sync[1];
 
     // period counter and search register
     logic [3:0] period;
