@@ -43,7 +43,8 @@ corner's own supply. The conversion bench also prints the rows that the specific
 ``error`` row.
 
 Every block works at every crossing and every row is met. The figures below are from one run of
-``make cross``.
+``make cross``. That run came before the conversion bench moved to trtol=2 and before the SAR's reset release
+moved to the falling edge, and it has not been repeated since.
 
 Gain at the fast, hot corner on the low supply
 ----------------------------------------------
