@@ -151,8 +151,9 @@ Step control against trtol=0.5
 
 ``make steps`` ran the conversion bench's four parts at tt, ss_cold and ff_hot once at the bench's setting
 (trtol=2 with breakpoints on both sides of every clock edge) and once at trtol=0.5, on the extracted core with
-seven or eight runs sharing the 8 cores, before the SAR's reset release moved to the falling edge. The 24 codes agree exactly, each the nearest code to its voltage,
-and every EOC comes at 1.150 and 2.150 ms in both, so the spacing is 1 ms to within 1 ns.
+seven or eight runs sharing the 8 cores, before the SAR's reset release moved to the falling edge. The 24
+codes agree exactly, each the nearest code to its voltage, and every EOC comes at 1.150 and 2.150 ms in both,
+so the spacing is 1 ms to within 1 ns.
 
 .. list-table::
    :header-rows: 1

@@ -78,7 +78,8 @@ The eight bench voltages give the same codes at every corner, each the nearest c
 |---|---|---|---|---|---|---|---|---|
 | code | 11 | 245 | 45 | 215 | 79 | 181 | 113 | 147 |
 
-Over 10 mismatch samples at tt they stay within -1.07 and +0.93 LSB (doc/mismatch.rst, `make mismatch`).
+Over 10 mismatch samples at tt they stay within -1.07 and +0.93 LSB (`make mismatch`, run before the SAR's
+reset release moved to the falling edge; doc/mismatch.rst).
 
 The project's own rows guard the failing cases of the design reviews (doc/design_review.rst). All are met in the
 same run.
@@ -97,10 +98,10 @@ same run.
 | reset_spread | within 0.1 LSB | at most 0.0005 LSB | conversion |
 | reset_spread_stack | within 0.1 LSB | at most 0.0003 LSB | stack |
 
-Two planted faults are caught in the same run: a NAND SR stage in the latch (tests/faults/latch_nand_sr.patch,
-by latch_decisions) and one unit of bit 6 drawn on bit 5's bus (tests/faults/layout_bit6_on_bit5.patch, by
-LVS). The crossing corners outside CI are in doc/cross_corners.rst, where every row is met. Open items are
-listed in signoff/pending.
+Two planted faults are caught in the same CI run: a NAND SR stage in the latch
+(tests/faults/latch_nand_sr.patch, by latch_decisions in lux_adc's sign-off) and one unit of bit 6 drawn on
+bit 5's bus (tests/faults/layout_bit6_on_bit5.patch, by LVS in lux_fgcore's sign-off). The crossing corners
+outside CI are in doc/cross_corners.rst, where every row is met. Open items are listed in signoff/pending.
 
 ## Layout
 
@@ -118,9 +119,9 @@ The picture is drawn from the GDS by scripts/layout_png.py (`make picture`).
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys,
-Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with pytest. Only a last line of SIGNOFF PASS
-from `signoff` means signed off. SIGNOFF OPEN means that everything that failed is on the list in
-signoff/pending, which CI prints.
+Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with pytest. Only a last
+line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed is on the
+list in signoff/pending, which CI prints.
 
 Convert the eight bench voltages at the typical corner and print the codes:
 
