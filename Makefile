@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lux_adc.toml
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all core sar layout picture update test check convert steps mismatch cross clean
+.PHONY: all core sar layout picture update test check convert steps mismatch cross power ramp datasheet clean
 
 all: core sar
 
@@ -95,6 +95,24 @@ cross:
 	  cat build/cross/conversion_$$corner.txt; \
 	done; \
 	exit $$status
+
+# power by block at tt, outside CI: each supply's average over the second conversion of 0.690 then 0.530 V
+power: all layout
+	mkdir -p build/power
+	$(SIGNOFF) sim studies/lux_adc_power.toml power --corner tt --out build/power/runs >build/power/power.txt 2>&1; \
+	status=$$?; cat build/power/power.txt; exit $$status
+
+# the model's ramp at tt on the extracted core without mismatch, for the datasheet's transfer curve
+ramp: all layout
+	mkdir -p build/model
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 --out build/model/runs >build/model/linearity.txt 2>&1; \
+	status=$$?; cat build/model/linearity.txt; exit $$status
+	cp build/model/runs/spec/linearity/tt/ramp.csv build/model/ramp_tt.csv
+
+# the datasheet's curves, from the last sign-off run of lux_adc (make check) and the recorded runs
+datasheet: ramp
+	$(PYTHON) scripts/datasheet_plots.py --values build/signoff/lux_adc/spec/values.csv --ramp build/model/ramp_tt.csv \
+	  --offset-runs build/signoff/lux_adc --power doc/power_tt.txt
 
 clean:
 	rm -rf build

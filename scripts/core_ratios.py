@@ -140,19 +140,41 @@ def base_net(node):
     return node.split("__", 1)[0]
 
 
-def gate_capacitances(path, cap=None):
-    cap = cap or os.environ.get("SIGNOFF_CAP") or "typ"
-    if cap not in MIM_CORNERS:
-        raise NetlistError(f"unknown capacitance corner {cap!r}")
+def read_core(path):
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"cannot read {path}: {error}") from error
-    body, defined = cell_body(logical_lines(text))
+    return cell_body(logical_lines(text))
+
+
+def mim_instances(path):
+    """The core's MIM instances as (name, width, length) in um, in netlist order."""
+    body, defined = read_core(path)
+    units = []
+    for tokens in body:
+        if tokens[0][0] != "x":
+            continue
+        ends, model, params = instance_model(tokens)
+        if model == MIM:
+            mim_value(tokens[0], params, "typ")
+            units.append((tokens[0], parse_value(params["w"]), parse_value(params["l"])))
+    if not units:
+        raise NetlistError(f"no {MIM} in {CELL}")
+    return units
+
+
+def gate_capacitances(path, cap=None, values=None):
+    """Capacitance from each gate to each net; values replaces the MIM instances' own, by name."""
+    cap = cap or os.environ.get("SIGNOFF_CAP") or "typ"
+    if cap not in MIM_CORNERS:
+        raise NetlistError(f"unknown capacitance corner {cap!r}")
+    body, defined = read_core(path)
 
     caps = {}
     nodes = set()
+    used = set()
     for tokens in body:
         name = tokens[0]
         kind = name[0]
@@ -173,6 +195,11 @@ def gate_capacitances(path, cap=None):
             if len(ends) != 2:
                 raise NetlistError(f"{name}: a MIM has two terminals")
             value = mim_value(name, params, cap)
+            if values is not None:
+                if name not in values:
+                    raise NetlistError(f"{name}: no value given for this MIM")
+                value = values[name]
+                used.add(name)
         else:
             nodes.update(base_net(node) for node in tokens[1:] if "=" not in node)
             continue
@@ -185,6 +212,8 @@ def gate_capacitances(path, cap=None):
             if gate in GATES:
                 caps[(gate, other)] = caps.get((gate, other), 0.0) + value
 
+    if values is not None and set(values) - used:
+        raise NetlistError(f"{sorted(set(values) - used)[0]}: value given for no MIM of {CELL}")
     if ACTIVE not in nodes:
         raise NetlistError(f"no net {ACTIVE} in {CELL}")
     return caps

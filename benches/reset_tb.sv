@@ -1,0 +1,92 @@
+// Reset test of lux_sar: no output may be unknown from the first clock edge in reset on
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    localparam time PERIOD = 100_000;
+    localparam time HALF = PERIOD / 2;
+    localparam int  REPORTED = 20;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       cmp;
+    logic       rst_fg, sample, halfn, eoc;
+    logic [7:0] dacn, d;
+
+    logic armed = 1'b0;
+    int   unknown_outputs = 0;
+    int   seed = 11;
+
+    lux_sar dut (.clk, .rst_n, .cmp, .rst_fg, .sample, .halfn, .dacn, .d, .eoc);
+
+    always #HALF clk = ~clk;
+
+    // comparator
+    // It is unknown in reset and wherever every plate is at VSS, since the logic must ignore it there,
+    // and a fixed-seed random decision during the search.
+    initial cmp = 1'bx;
+
+    always @(negedge clk)
+        if (rst_n !== 1'b1 || dacn === 8'hff) cmp <= 1'bx;
+        else                                  cmp <= 1'($random(seed));
+
+    always @(negedge rst_n) cmp = 1'bx;
+
+    // One vector a call, because Icarus 13 can return 1 from $isunknown on a concatenation of known bits.
+    task automatic check(string name, logic unknown, string value);
+        if (!armed || !unknown) return;
+        unknown_outputs++;
+        if (unknown_outputs <= REPORTED)
+            $display("unknown %s at %0d ns: %s", name, $time, value);
+    endtask
+
+    task automatic check_all();
+        check("rst_fg", $isunknown(rst_fg), $sformatf("%b", rst_fg));
+        check("sample", $isunknown(sample), $sformatf("%b", sample));
+        check("halfn", $isunknown(halfn), $sformatf("%b", halfn));
+        check("dacn", $isunknown(dacn), $sformatf("%b", dacn));
+        check("d", $isunknown(d), $sformatf("%b", d));
+        check("eoc", $isunknown(eoc), $sformatf("%b", eoc));
+    endtask
+
+    // at every change
+    always @(rst_fg) check("rst_fg", $isunknown(rst_fg), $sformatf("%b", rst_fg));
+    always @(sample) check("sample", $isunknown(sample), $sformatf("%b", sample));
+    always @(halfn)  check("halfn", $isunknown(halfn), $sformatf("%b", halfn));
+    always @(dacn)   check("dacn", $isunknown(dacn), $sformatf("%b", dacn));
+    always @(d)      check("d", $isunknown(d), $sformatf("%b", d));
+    always @(eoc)    check("eoc", $isunknown(eoc), $sformatf("%b", eoc));
+
+    // at each clock edge, before and after its update
+    always @(clk) begin
+        armed = 1'b1;
+        check_all();
+        #1 check_all();
+    end
+
+    initial begin
+        // power-up in reset
+        rst_n = 1'bx;
+        #1_000 rst_n = 1'b0;
+
+        // three periods in reset, then a release in the low phase
+        repeat (3) @(posedge clk);
+        #90_000 rst_n = 1'b1;
+
+        // four conversions and a reset in the middle of the fifth
+        repeat (2 + 4 * 10 + 6) @(posedge clk);
+        #30_000 rst_n = 1'b0;
+
+        // a release in the high phase and three conversions
+        repeat (2) @(posedge clk);
+        #20_000 rst_n = 1'b1;
+        repeat (3 + 3 * 10) @(posedge clk);
+        #HALF;
+
+        if (unknown_outputs > REPORTED)
+            $display("%0d more unknown outputs not listed", unknown_outputs - REPORTED);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,71 @@
+// Real-number model of lux_adc around lux_sar's RTL. Once the reset switches open, the active floating
+// gate moves from its reset level by the charge that each plate brings through its capacitance, over the
+// gate's total capacitance, and droops at a constant rate. The comparator decides on the falling clock edge
+// whether that gate lies above the dummy gate plus the offset, and the SAR logic runs the search.
+`timescale 1ns / 1ps
+
+module lux_adc_model #(
+    // capacitances from the gate to each plate, dummy couplings subtracted (F)
+    parameter real C_IN    = 5.12e-12,
+    parameter real C_HALF  = 10.0e-15,
+    parameter real C_BIT0  = 20.0e-15,
+    parameter real C_BIT1  = 40.0e-15,
+    parameter real C_BIT2  = 80.0e-15,
+    parameter real C_BIT3  = 160.0e-15,
+    parameter real C_BIT4  = 320.0e-15,
+    parameter real C_BIT5  = 640.0e-15,
+    parameter real C_BIT6  = 1.28e-12,
+    parameter real C_BIT7  = 2.56e-12,
+    // the gate's total, gate and junction capacitance included (F)
+    parameter real C_TOTAL = 10.45e-12,
+    // comparator offset and droop, both at the gate (V, V/s)
+    parameter real OFFSET  = 0.0,
+    parameter real DROOP   = 0.0
+) (
+    input  real        vin,
+    input  real        vref,
+    input  logic       clk,
+    input  logic       rst_n,
+    output logic [7:0] d,
+    output logic       eoc
+);
+
+    logic       cmp = 1'b0;
+    logic       rst_fg, sample, halfn;
+    logic [7:0] dacn;
+
+    lux_sar sar (.clk, .rst_n, .cmp, .rst_fg, .sample, .halfn, .dacn, .d, .eoc);
+
+    // plate voltages
+    // The input plate follows IN until the sample gate opens, the half unit sits at VREF during reset,
+    // and a DAC plate is at VREF while its inverter's input is low.
+    function automatic real plate_charge();
+        real charge;
+        charge = C_IN * (sample ? vin : 0.0) + C_HALF * (halfn ? 0.0 : vref)
+               + vref * (C_BIT0 * !dacn[0] + C_BIT1 * !dacn[1] + C_BIT2 * !dacn[2] + C_BIT3 * !dacn[3]
+                       + C_BIT4 * !dacn[4] + C_BIT5 * !dacn[5] + C_BIT6 * !dacn[6] + C_BIT7 * !dacn[7]);
+        return charge;
+    endfunction
+
+    // charge held at the sampling instant
+    real sampled_charge = 0.0;
+    real sampled_at = 0.0;
+
+    always @(negedge rst_fg) begin
+        sampled_charge = plate_charge();
+        sampled_at = $realtime;
+    end
+
+    // gate against the dummy
+    // In reset both gates sit at VR, so the difference is zero there.
+    function automatic real gate_difference();
+        if (rst_fg !== 1'b0)
+            return 0.0;
+        return (plate_charge() - sampled_charge) / C_TOTAL + DROOP * ($realtime - sampled_at) * 1e-9;
+    endfunction
+
+    // comparator, held by the SR stage until the next falling edge
+    always @(negedge clk)
+        cmp <= gate_difference() > OFFSET;
+
+endmodule

@@ -1,0 +1,206 @@
+"""Block runs through the sign-off's header and netlist, and the real-number model of lux_adc in Icarus."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = ("model/lux_adc_model.sv", "rtl/lux_sar.sv", "model/model_tb.sv")
+VREF = 1.2
+LSB = VREF / 256
+BITS = 8
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+MODEL_LINE = re.compile(r"^vin_v = (\S+) code = (\d+)$")
+RAMP_LINE = re.compile(r"^(-?\d+\.\d+) (\d+)$")
+
+
+class RunError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set; run this under signoff")
+    return value
+
+
+def run_folder():
+    folder = Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def compose_deck(deck, header, netlist, params=None, kit_cells_file=None):
+    """A bench deck with the run's models and cells after its title line, and any kit cells it adds."""
+    try:
+        lines = Path(deck).read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunError(f"cannot read {deck}: {error}") from error
+    if not lines:
+        raise RunError(f"{deck} is empty")
+    body = "\n".join(lines[1:])
+    added = [f".include {header}", f".include {netlist}"]
+    if kit_cells_file:
+        added.append(f".include {kit_cells_file}")
+    added += [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join([lines[0]] + added + [body]) + "\n"
+
+
+KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def kit_cell_library():
+    return Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def missing_kit_cells(deck_text, netlist_text):
+    """Kit cells that a deck or the project files that it includes name, and the netlist does not define."""
+    texts = [deck_text]
+    for match in re.finditer(r"^\.include\s+\$ROOT/(\S+)", deck_text, re.IGNORECASE | re.MULTILINE):
+        try:
+            texts.append((ROOT / match.group(1)).read_text(encoding="utf-8"))
+        except (OSError, UnicodeDecodeError) as error:
+            raise RunError(f"cannot read {match.group(1)}: {error}") from error
+    named = {name.lower() for text in texts for name in KIT_CELL.findall(text)}
+    defined = {name.lower() for name in SUBCKT.findall(netlist_text)}
+    return sorted(named - defined)
+
+
+def kit_cells(names, library_text):
+    """The kit's subcircuits of the named cells, in the library's own text."""
+    wanted = set(names)
+    found = {}
+    current = None
+    for line in library_text.splitlines():
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() in wanted:
+            current = match.group(1).lower()
+            found[current] = [line]
+        elif current:
+            found[current].append(line)
+            if line.lower().startswith(".ends"):
+                current = None
+    if current:
+        raise RunError(f"{current} is not closed in the kit's library")
+    missing = wanted - set(found)
+    if missing:
+        raise RunError(f"the kit's library has no {sorted(missing)[0]}")
+    return "\n".join(line for name in sorted(found) for line in found[name]) + "\n"
+
+
+def parse_figures(text):
+    """Every 'name = number' line, as lists in order of print."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def start_ngspice(deck_text, folder, name):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(deck_text, encoding="utf-8")
+    log = open(Path(folder) / f"{name}.log", "w", encoding="utf-8")
+    # Included files name the project's root as $ROOT, which ngspice reads from the environment.
+    environment_with_root = dict(os.environ, ROOT=str(ROOT))
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, env=environment_with_root,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return process, log
+
+
+def finish_ngspice(process, log, name):
+    code = process.wait()
+    log.close()
+    text = Path(log.name).read_text(encoding="utf-8", errors="replace")
+    if code != 0:
+        raise RunError(f"ngspice run {name} ended with {code}; see {log.name}")
+    if re.search(r"^\s*Error\b", text, re.IGNORECASE | re.MULTILINE):
+        raise RunError(f"ngspice run {name} reported an error; see {log.name}")
+    return text
+
+
+def run_ngspice(deck_text, folder, name):
+    process, log = start_ngspice(deck_text, folder, name)
+    return finish_ngspice(process, log, name)
+
+
+def single(figures, name, source, count=1):
+    values = figures.get(name, [])
+    if len(values) != count:
+        raise RunError(f"{source} printed {name} {len(values)} times, not {count}")
+    return values[0] if count == 1 else values
+
+
+# model parameters
+def model_parameters(caps, attenuation, offset_v, droop_v_per_s):
+    """Parameters of lux_adc_model from the core's couplings and the comparator's trip-point figures.
+
+    caps holds the effective couplings (active gate less dummy) in F: c_in, c_half and bits[8].
+    attenuation is the active gate's step over the input plate's, offset and droop are input-referred.
+    """
+    if not 0.05 < attenuation < 1:
+        raise RunError(f"attenuation {attenuation} is not between 0.05 and 1")
+    if len(caps["bits"]) != BITS:
+        raise RunError("the core must give eight bit capacitances")
+    values = [caps["c_in"], caps["c_half"]] + list(caps["bits"])
+    if min(values) <= 0:
+        raise RunError("every capacitance of the model must be positive")
+    parameters = {
+        "C_IN": caps["c_in"],
+        "C_HALF": caps["c_half"],
+        "C_TOTAL": caps["c_in_gate"] / attenuation,
+        "OFFSET": offset_v * attenuation,
+        "DROOP": droop_v_per_s * attenuation,
+        "VREF": VREF,
+    }
+    for k, value in enumerate(caps["bits"]):
+        parameters[f"C_BIT{k}"] = value
+    return parameters
+
+
+def compile_model(parameters, folder, name="model"):
+    binary = Path(folder) / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)]
+    command += [f"-Pmodel_tb.{key}={value!r}" for key, value in sorted(parameters.items())]
+    command += [str(ROOT / source) for source in MODEL_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(binary, plusargs):
+    result = subprocess.run(["vvp", "-n", str(binary)] + [f"+{key}={value!r}" for key, value in plusargs.items()],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "$finish called" not in result.stdout:
+        raise RunError(f"the model's run failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return result.stdout
+
+
+def model_pair(binary, first, second):
+    """Codes of the model for the conversion bench's two voltages."""
+    codes = []
+    for line in run_model(binary, {"first": first, "second": second}).splitlines():
+        match = MODEL_LINE.match(line.strip())
+        if match:
+            codes.append(int(match.group(2)))
+    if len(codes) != 2:
+        raise RunError(f"the model gave {len(codes)} codes, not 2")
+    return codes
+
+
+def model_ramp(binary, start, step, count):
+    """(vin, code) of each conversion of a ramp."""
+    points = []
+    for line in run_model(binary, {"ramp_from": start, "ramp_step": step, "ramp_count": count}).splitlines():
+        match = RAMP_LINE.match(line.strip())
+        if match:
+            points.append((float(match.group(1)), int(match.group(2))))
+    if len(points) != count:
+        raise RunError(f"the model's ramp gave {len(points)} codes, not {count}")
+    return points

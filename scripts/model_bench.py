@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Model against transistors: one part's two voltages, converted by lux_adc and by its model at the run's corner."""
+
+import sys
+
+import core_ratios
+import lux_model
+from lux_model import RunError
+
+
+def core_capacitances(netlist):
+    caps = core_ratios.gate_capacitances(netlist)
+    core_ratios.core_figures(caps)
+    return {
+        "c_in": core_ratios.effective(caps, core_ratios.INPUT),
+        "c_in_gate": caps[(core_ratios.ACTIVE, core_ratios.INPUT)],
+        "c_half": core_ratios.effective(caps, core_ratios.HALF),
+        "bits": [core_ratios.effective(caps, net) for net in core_ratios.DAC],
+    }
+
+
+def transistor_codes(figures):
+    codes = lux_model.single(figures, "code", "the conversion run", 2)
+    volts = lux_model.single(figures, "vin_v", "the conversion run", 2)
+    for code in codes:
+        if code != int(code) or not 0 <= code <= 255:
+            raise RunError(f"the conversion run printed the code {code}")
+    return [int(code) for code in codes], volts
+
+
+def agreement(model_codes, transistor):
+    if len(model_codes) != len(transistor):
+        raise RunError("the model and the transistors converted different counts of voltages")
+    return [model - measured for model, measured in zip(model_codes, transistor)]
+
+
+def main():
+    try:
+        part = float(lux_model.environment("SIGNOFF_PART"))
+        if part not in (1, 2, 3, 4):
+            raise RunError(f"part {part} is not one of 1 to 4")
+        part = int(part)
+        header = lux_model.environment("SIGNOFF_HEADER")
+        netlist = lux_model.environment("SIGNOFF_NETLIST")
+        folder = lux_model.run_folder()
+        header_text = open(header, encoding="utf-8").read()
+        params = {} if ".param part" in header_text.lower() else {"part": part}
+
+        # transistor conversion, alongside the short block runs
+        # The host's flip-flops on D and EOC are kit cells that lux_sar doesn't use, so the run's netlist
+        # lacks them and they are taken from the kit's library.
+        deck = lux_model.ROOT / "benches/conversion.sp"
+        netlist_text = open(netlist, encoding="utf-8").read()
+        host_cells = lux_model.missing_kit_cells(deck.read_text(encoding="utf-8"), netlist_text)
+        kit_file = None
+        if host_cells:
+            kit_file = folder / "kit_cells.spice"
+            library = lux_model.kit_cell_library().read_text(encoding="utf-8")
+            kit_file.write_text(lux_model.kit_cells(host_cells, library), encoding="utf-8")
+        conversion = lux_model.compose_deck(deck, header, netlist, params, kit_file)
+        process, log = lux_model.start_ngspice(conversion, folder, "conversion")
+        try:
+            # trip point and attenuation
+            offset = lux_model.parse_figures(lux_model.run_ngspice(
+                lux_model.compose_deck(lux_model.ROOT / "benches/offset.sp", header, netlist), folder, "offset"))
+            offset_mv = lux_model.single(offset, "offset_mv", "the trip-point run")
+            attenuation = lux_model.single(offset, "attenuation", "the trip-point run")
+
+            # droop over 1 ms at both ends of the input range, averaged
+            droop = lux_model.parse_figures(lux_model.run_ngspice(
+                lux_model.compose_deck(lux_model.ROOT / "benches/droop.sp", header, netlist), folder, "droop"))
+            droop_mv = lux_model.single(droop, "droop_mv", "the leakage run", 2)
+            droop_rate = sum(droop_mv) / len(droop_mv) * 1e-3 / 1e-3
+
+            caps = core_capacitances(netlist)
+        except BaseException:
+            process.kill()
+            process.wait()
+            log.close()
+            raise
+        text = lux_model.finish_ngspice(process, log, "conversion")
+        transistor, volts = transistor_codes(lux_model.parse_figures(text))
+
+        # model at the same corner
+        parameters = lux_model.model_parameters(caps, attenuation, offset_mv * 1e-3, droop_rate)
+        binary = lux_model.compile_model(parameters, folder)
+        model_codes = lux_model.model_pair(binary, volts[0], volts[1])
+        differences = agreement(model_codes, transistor)
+    except (RunError, core_ratios.NetlistError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model_offset_mv = {offset_mv:.4f}")
+    print(f"model_attenuation = {attenuation:.5f}")
+    print(f"model_droop_mv_per_ms = {droop_rate:.5f}")
+    for vin, measured, model, difference in zip(volts, transistor, model_codes, differences):
+        print(f"vin_v = {vin:.3f}")
+        print(f"transistor_code = {measured}")
+        print(f"model_code = {model}")
+        print(f"agreement_lsb = {difference}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+// a bench that does not compile
+module broken;
+    initial begin
+        $display("failures = 0")
+        $finish;
+    end
+endmodule

@@ -1,0 +1,7 @@
+// a run that prints its figure and then stops on $fatal
+module fatal;
+    initial begin
+        $display("failures = 0");
+        $fatal(1, "stopped");
+    end
+endmodule

@@ -1,0 +1,125 @@
+"""Tests for the figures of scripts/flow_sar.py on recorded and hand-written flow reports."""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "flow_sar"
+SCRIPT = ROOT / "scripts" / "flow_sar.py"
+
+spec = importlib.util.spec_from_file_location("flow_sar", SCRIPT)
+flow_sar = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow_sar)
+
+CLEAN = {"detailedroute__route__drc_errors": 0, "detailedroute__antenna__violating__nets": 0}
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def corner(setup, hold):
+    return {"setup": setup, "hold": hold, "max_slew_violations": 0, "max_capacitance_violations": 0}
+
+
+def printed(lines):
+    return {name: float(value) for name, value in lines}
+
+
+# known answers
+def test_recorded_slow_corner():
+    figures = flow_sar.timing_figures(case("timing_slow.log"))
+    assert figures == {"setup": 4.1195, "hold": 0.6588,
+                       "max_slew_violations": 0, "max_capacitance_violations": 0}
+
+
+def test_short_log_with_negative_hold():
+    figures = flow_sar.timing_figures(case("timing_short.log"))
+    assert figures["setup"] == 12.5
+    assert figures["hold"] == -0.03
+    assert figures["max_capacitance_violations"] == 2
+
+
+def test_clean_route():
+    assert flow_sar.route_violations(case("route_clean.json")) == CLEAN
+
+
+def test_dirty_route_adds_antenna_nets():
+    violations = flow_sar.route_violations(case("route_dirty.json"))
+    assert printed(flow_sar.figures(violations, {"slow": corner(1.0, 1.0)}))["violations"] == 4
+
+
+# worst over the corners
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_worst_corner_in_either_order(order):
+    corners = {"slow": corner(4.1, 0.66), "fast": corner(4.7, -0.02)}
+    timing = {name: corners[name] for name in order}
+    figures = printed(flow_sar.figures(CLEAN, timing))
+    assert figures["setup_slack_ns"] == 4.1
+    assert figures["hold_slack_ns"] == -0.02
+    assert figures["setup_slack_fast_ns"] == 4.7
+    assert figures["hold_slack_slow_ns"] == 0.66
+
+
+@pytest.mark.parametrize("values", [(2.5, -1.0), (-1.0, 2.5)])
+def test_worst_of_unequal_values(values):
+    assert flow_sar.worst(values) == -1.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(flow_sar.FlowError):
+        flow_sar.worst([])
+
+
+# reports that cannot be read
+@pytest.mark.parametrize("name", [
+    "timing_no_hold.log",
+    "timing_unconstrained.log",
+    "timing_garbled.log",
+    "timing_warning.log",
+    "timing_check_setup.log",
+    "timing_picoseconds.log",
+])
+def test_bad_timing_log(name):
+    with pytest.raises(flow_sar.FlowError):
+        flow_sar.timing_figures(case(name))
+
+
+def test_empty_timing_log():
+    with pytest.raises(flow_sar.FlowError):
+        flow_sar.timing_figures("")
+
+
+@pytest.mark.parametrize("name", ["route_no_drc.json", "route_cut.json"])
+def test_bad_route_metrics(name):
+    with pytest.raises(flow_sar.FlowError):
+        flow_sar.route_violations(case(name))
+
+
+@pytest.mark.parametrize("text", ["[]", '{"detailedroute__route__drc_errors": -1, '
+                                         '"detailedroute__antenna__violating__nets": 0}',
+                                  '{"detailedroute__route__drc_errors": "0", '
+                                  '"detailedroute__antenna__violating__nets": 0}'])
+def test_route_metrics_that_are_no_counts(text):
+    with pytest.raises(flow_sar.FlowError):
+        flow_sar.route_violations(text)
+
+
+def test_missing_report():
+    with pytest.raises(flow_sar.FlowError):
+        flow_sar.read(CASES / "absent.log")
+
+
+# the script as a bench
+def test_script_fails_without_flow(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=ROOT, env=env)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "FLOW_HOME" in result.stderr

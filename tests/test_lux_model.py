@@ -1,0 +1,267 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import linearity  # noqa: E402
+import lux_model  # noqa: E402
+import model_bench  # noqa: E402
+from lux_model import LSB, RunError  # noqa: E402
+
+IDEAL_UNIT = 20e-15
+IDEAL = {
+    "c_in": 256 * IDEAL_UNIT,
+    "c_in_gate": 256 * IDEAL_UNIT,
+    "c_half": IDEAL_UNIT / 2,
+    "bits": [IDEAL_UNIT * 2 ** k for k in range(8)],
+}
+
+
+# figures and decks
+def test_figures_in_print_order():
+    text = "code = 79\nnoise\nerror_lsb = -0.0667\ncode = 181\n  attenuation =  4.85e-01 \n"
+    figures = lux_model.parse_figures(text)
+    assert figures["code"] == [79, 181]
+    assert figures["error_lsb"] == [-0.0667]
+    assert figures["attenuation"] == [0.485]
+
+
+def test_garbled_figure_is_not_read():
+    figures = lux_model.parse_figures("offset_mv = 1.2.3\noffset_mv = nan\n")
+    assert "offset_mv" not in figures
+    with pytest.raises(RunError):
+        lux_model.single(figures, "offset_mv", "the trip-point run")
+
+
+def test_figure_printed_twice_fails_where_once_is_expected():
+    with pytest.raises(RunError):
+        lux_model.single({"offset_mv": [1.0, 2.0]}, "offset_mv", "the trip-point run")
+    assert lux_model.single({"droop_mv": [1.0, 2.0]}, "droop_mv", "the leakage run", 2) == [1.0, 2.0]
+
+
+def test_deck_keeps_its_title_first(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\n.include $ROOT/benches/frontend.inc\n.end\n")
+    text = lux_model.compose_deck(deck, "/run/header.spice", "/run/cells.spice", {"part": 3})
+    lines = text.splitlines()
+    assert lines[0] == "bench title"
+    assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice", ".param part=3"]
+    assert lines[4] == ".include $ROOT/benches/frontend.inc"
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(RunError):
+        lux_model.compose_deck(tmp_path / "none.sp", "h", "n")
+
+
+# model parameters
+def test_parameters_from_block_figures():
+    parameters = lux_model.model_parameters(IDEAL, 0.5, 2e-3, 1e-3)
+    assert parameters["C_TOTAL"] == pytest.approx(2 * 256 * IDEAL_UNIT)
+    assert parameters["OFFSET"] == pytest.approx(1e-3)
+    assert parameters["DROOP"] == pytest.approx(0.5e-3)
+    assert parameters["C_BIT7"] == pytest.approx(128 * IDEAL_UNIT)
+    assert parameters["C_BIT0"] == pytest.approx(IDEAL_UNIT)
+
+
+@pytest.mark.parametrize("attenuation", [0.0, -0.5, 1.5])
+def test_attenuation_out_of_range_fails(attenuation):
+    with pytest.raises(RunError):
+        lux_model.model_parameters(IDEAL, attenuation, 0.0, 0.0)
+
+
+def test_negative_capacitance_fails():
+    caps = dict(IDEAL, bits=[-1e-15] + IDEAL["bits"][1:])
+    with pytest.raises(RunError):
+        lux_model.model_parameters(caps, 0.5, 0.0, 0.0)
+
+
+# the model in Icarus
+@pytest.fixture(scope="module")
+def ideal_model(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    return lux_model.compile_model(lux_model.model_parameters(IDEAL, 0.49, 0.0, 0.0), folder)
+
+
+def test_model_rounds_to_the_nearest_code(ideal_model):
+    # 0.370 V is 78.93 LSB and 0.850 V is 181.33 LSB
+    assert lux_model.model_pair(ideal_model, 0.370, 0.850) == [79, 181]
+    assert lux_model.model_pair(ideal_model, 0.850, 0.370) == [181, 79]
+
+
+def test_model_offset_moves_the_code(tmp_path):
+    # one LSB of offset at the input, positive, means the comparator trips one LSB late
+    parameters = lux_model.model_parameters(IDEAL, 0.49, LSB, 0.0)
+    binary = lux_model.compile_model(parameters, tmp_path)
+    assert lux_model.model_pair(binary, 0.370, 0.850) == [80, 182]
+
+
+def test_model_ramp_counts(ideal_model):
+    points = lux_model.model_ramp(ideal_model, 0.0, LSB, 4)
+    assert [code for _, code in points] == [0, 1, 2, 3]
+
+
+# model against transistors
+def test_agreement_is_model_less_transistor():
+    assert model_bench.agreement([80, 180], [79, 181]) == [1, -1]
+    with pytest.raises(RunError):
+        model_bench.agreement([80], [79, 181])
+
+
+def test_transistor_codes_need_two_whole_codes():
+    assert model_bench.transistor_codes({"code": [79.0, 181.0], "vin_v": [0.37, 0.85]}) == ([79, 181], [0.37, 0.85])
+    with pytest.raises(RunError):
+        model_bench.transistor_codes({"code": [79.0], "vin_v": [0.37]})
+    with pytest.raises(RunError):
+        model_bench.transistor_codes({"code": [79.5, 181.0], "vin_v": [0.37, 0.85]})
+    with pytest.raises(RunError):
+        model_bench.transistor_codes({"code": [79.0, 256.0], "vin_v": [0.37, 0.85]})
+
+
+# DNL
+def ramp_of_widths(widths, step=1 / 64):
+    points = []
+    level = 0.0
+    for code, width in enumerate(widths):
+        for _ in range(round(width / step)):
+            points.append((level, code))
+            level += step
+    return points
+
+
+def test_ideal_ramp_has_no_dnl():
+    worst, missing = linearity.dnl(ramp_of_widths([1.0] * 256), 1 / 64)
+    assert worst == pytest.approx(0.0)
+    assert missing == 0
+
+
+def test_double_width_reads_one_lsb():
+    widths = [1.0] * 256
+    widths[100] = 2.0
+    worst, missing = linearity.dnl(ramp_of_widths(widths), 1 / 64)
+    assert worst == pytest.approx(1.0, abs=0.01)
+    assert missing == 0
+
+
+def test_missing_code_reads_minus_one():
+    widths = [1.0] * 256
+    widths[64] = 0.0
+    worst, missing = linearity.dnl(ramp_of_widths(widths), 1 / 64)
+    assert worst == pytest.approx(-1.0, abs=0.01)
+    assert missing == 1
+
+
+@pytest.mark.parametrize("wide, narrow, expected", [(120, 140, 0.5), (140, 120, 0.5)])
+def test_worst_keeps_its_sign_in_either_order(wide, narrow, expected):
+    widths = [1.0] * 256
+    widths[wide] = 1.5
+    widths[narrow] = 0.75
+    worst, _ = linearity.dnl(ramp_of_widths(widths), 1 / 64)
+    assert worst == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("wide, narrow", [(120, 140), (140, 120)])
+def test_negative_worst_in_either_order(wide, narrow):
+    widths = [1.0] * 256
+    widths[wide] = 1.25
+    widths[narrow] = 0.5
+    worst, _ = linearity.dnl(ramp_of_widths(widths), 1 / 64)
+    assert worst == pytest.approx(-0.5, abs=0.01)
+
+
+def test_ramp_short_of_full_scale_fails():
+    with pytest.raises(RunError):
+        linearity.dnl(ramp_of_widths([1.0] * 255), 1 / 64)
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(RunError):
+        linearity.dnl(ramp_of_widths([1.0] * 256) + [(300.0, 256)], 1 / 64)
+
+
+# mismatch draws
+def test_readout_values_by_name():
+    text = ("@c.xcore.x1.c1[capacitance] = 1.986312e-14\n"
+            "@c.xcore.x2.c1[capacitance] = 1.983010e-14\n")
+    assert linearity.parse_readout(text, ["x1", "x2"]) == {"x1": 1.986312e-14, "x2": 1.983010e-14}
+
+
+def test_readout_missing_duplicate_or_foreign_unit_fails():
+    one = "@c.xcore.x1.c1[capacitance] = 1.98e-14\n"
+    with pytest.raises(RunError):
+        linearity.parse_readout(one, ["x1", "x2"])
+    with pytest.raises(RunError):
+        linearity.parse_readout(one + one, ["x1"])
+    with pytest.raises(RunError):
+        linearity.parse_readout(one + "@c.xcore.x9.c1[capacitance] = 1.98e-14\n", ["x1"])
+
+
+def test_wide_factor_of_the_unit():
+    # 2.8 % um over 2.975 um against 0.47 % um over 3.15 um
+    expected = (2.8 / 2.975) / (0.47 / 3.15)
+    assert linearity.wide_factor(3.0, 3.0, "typ") == pytest.approx(expected, rel=1e-9)
+
+
+def test_draws_and_scaling():
+    units = [("x1", 3.0, 3.0), ("x2", 3.0, 3.0)]
+    nominal = 2e-15 * 3.15 * 3.15
+    unit_draws = linearity.draws(units, {"x1": nominal * 1.001, "x2": nominal * 0.998}, "typ")
+    assert unit_draws["x1"] == pytest.approx(0.001)
+    assert unit_draws["x2"] == pytest.approx(-0.002)
+    scaled = linearity.scaled_values(units, unit_draws, "typ", lambda w, l, cap: 6.0)
+    assert scaled["x1"] == pytest.approx(nominal * 1.006)
+    assert scaled["x2"] == pytest.approx(nominal * 0.988)
+
+
+def test_spread_of_known_draws():
+    units = [("a", 3.0, 3.0), ("b", 3.0, 3.0), ("c", 2.08, 2.075)]
+    spread = linearity.spread_pct(units, {"a": 0.001, "b": -0.001, "c": 0.5})
+    assert spread == pytest.approx(100 * math.sqrt(2e-6))
+    assert linearity.expected_spread_pct("typ") == pytest.approx(0.47 / 3.15)
+
+
+# kit cells that a deck adds
+LIBRARY = """* kit cells
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+X0 a CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+"""
+
+
+def test_kit_cells_taken_by_name():
+    text = lux_model.kit_cells(["sky130_fd_sc_hd__dfxtp_1"], LIBRARY)
+    assert text.startswith(".subckt sky130_fd_sc_hd__dfxtp_1 CLK D")
+    assert "inv_1" not in text
+    assert text.rstrip().endswith(".ends")
+
+
+def test_kit_cell_not_in_library_fails():
+    with pytest.raises(RunError):
+        lux_model.kit_cells(["sky130_fd_sc_hd__nand2_1"], LIBRARY)
+
+
+def test_unclosed_kit_cell_fails():
+    with pytest.raises(RunError):
+        lux_model.kit_cells(["sky130_fd_sc_hd__dfxtp_1"], LIBRARY.rsplit(".ends", 1)[0])
+
+
+def test_only_cells_missing_from_the_netlist():
+    deck = "title\nxhost 0 d 0 0 h h q sky130_fd_sc_hd__dfxtp_1\nxinv a 0 0 h h y sky130_fd_sc_hd__inv_1\n"
+    netlist = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+    assert lux_model.missing_kit_cells(deck, netlist) == ["sky130_fd_sc_hd__dfxtp_1"]
+
+
+def test_cells_of_included_project_files_count():
+    deck = "title\n.include $ROOT/benches/converter.inc\n"
+    assert "sky130_fd_sc_hd__dfxtp_1" in lux_model.missing_kit_cells(deck, "")
+
+
+def test_missing_included_file_fails():
+    with pytest.raises(RunError):
+        lux_model.missing_kit_cells("title\n.include $ROOT/benches/none.inc\n", "")
