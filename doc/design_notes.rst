@@ -186,3 +186,23 @@ picoseconds after that same edge, which is within their removal time, and with t
 period counter counted the edge. A falling-edge stage now follows the synchronizer, so the logic is released
 half a period from any rising edge and starts at the same rising edge as before. The same 10-sample run of
 part 1 then put every first EOC at 1.150 ms.
+
+Model bench lacked the host's flip-flops
+----------------------------------------
+
+The model bench simulates the conversion deck itself, through the header and the netlist that the sign-off
+hands to a command. Its first run stopped at once on an unknown subcircuit, sky130_fd_sc_hd__dfxtp_1. The
+netlist holds only the kit cells that lux_sar uses, and the host's registers on D and EOC are not among them.
+A deck run by the sign-off gets such cells added, and a command must add them itself. The bench now takes each
+kit cell that the deck names and the netlist lacks from the kit's library, into a file of its own in the run
+folder. The same first run also failed on ``$ROOT``, which ngspice reads from the environment in an included
+file, so the bench sets it.
+
+Reset release in the flow's timing
+----------------------------------
+
+Before routing, the removal check of the falling-edge reset stage against the flop that opens the reset
+switches had 0.04 ns of slack at ss with ideal clocks. Both flops use the falling edge, so the check is a
+same-edge one. The flow's hold repair put a delay cell on that path, and routed it has 0.99 ns at ss and
+0.43 ns at ff. The flop's input is 0 while the counter is held in period 0, so the release cannot change it
+in any case.

@@ -68,7 +68,7 @@ last column names the run in this project that covers it.
      - moderate
      - A half unit on the active FG sits at VREF during reset and drops to VSS with the input plate. It is
        one 1.37 x 1.37 um unit, because two units in series would leave a node with no DC path.
-     - conversion bench at tt (code 79 at 0.370 V)
+     - conversion bench at tt (code 79 at 0.370 V); the model's ramp in the datasheet's transfer curve
    * - R8
      - About 1300 BSIM4 devices over 8.1 ms take 6 to 13 minutes a corner, and faults that rerun the error
        rows at every corner would multiply that.
@@ -177,8 +177,8 @@ The plan for drawing the core was read against the kit's files before any layout
        of DNL sigma at code 127, and most 30-sample sets would miss the DNL row.
      - serious
      - Unit of 3 x 3 um (0.15 LSB sigma) and a half unit of 2.08 x 2.075 um. C_IN is 5.1 pF.
-     - every row rerun at three corners; the stack bench at ss_cold and 100 nA; the linearity bench once
-       built
+     - every row rerun at three corners; the stack bench at ss_cold and 100 nA; the linearity bench over
+       30 samples, with the ``dnl`` row on the sign-off's draw and ``dnl_wide`` on the larger figure
    * - D2
      - With every bus under every column, each bus couples to the gate by the same amount whatever its bit,
        which takes DNL to about -1 LSB at code 127.

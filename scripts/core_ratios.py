@@ -269,6 +269,16 @@ def core_figures(caps):
     }
 
 
+def model_couplings(caps):
+    """The couplings that the real-number model takes, with the dummy's subtracted."""
+    return {
+        "c_in": effective(caps, INPUT),
+        "c_in_gate": caps.get((ACTIVE, INPUT), 0.0),
+        "c_half": effective(caps, HALF),
+        "bits": [effective(caps, net) for net in DAC],
+    }
+
+
 def figure(value):
     return f"{round(value, 4) + 0.0:.4f}"
 

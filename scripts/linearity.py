@@ -133,12 +133,8 @@ def ramp(parameters, folder, name):
 
 def core_parameters(netlist, cap, values):
     caps = core_ratios.gate_capacitances(netlist, cap, values)
-    core = {
-        "c_in": core_ratios.effective(caps, core_ratios.INPUT),
-        "c_in_gate": caps[(core_ratios.ACTIVE, core_ratios.INPUT)],
-        "c_half": core_ratios.effective(caps, core_ratios.HALF),
-        "bits": [core_ratios.effective(caps, net) for net in core_ratios.DAC],
-    }
+    core_ratios.core_figures(caps)
+    core = core_ratios.model_couplings(caps)
     # The decisions take only the sign of the gate's move, so with no offset or droop the total and
     # the attenuation do not bear on the codes. The architecture's attenuation stands in.
     return lux_model.model_parameters(core, 0.49, 0.0, 0.0)

@@ -8,17 +8,6 @@ import lux_model
 from lux_model import RunError
 
 
-def core_capacitances(netlist):
-    caps = core_ratios.gate_capacitances(netlist)
-    core_ratios.core_figures(caps)
-    return {
-        "c_in": core_ratios.effective(caps, core_ratios.INPUT),
-        "c_in_gate": caps[(core_ratios.ACTIVE, core_ratios.INPUT)],
-        "c_half": core_ratios.effective(caps, core_ratios.HALF),
-        "bits": [core_ratios.effective(caps, net) for net in core_ratios.DAC],
-    }
-
-
 def transistor_codes(figures):
     codes = lux_model.single(figures, "code", "the conversion run", 2)
     volts = lux_model.single(figures, "vin_v", "the conversion run", 2)
@@ -72,7 +61,9 @@ def main():
             droop_mv = lux_model.single(droop, "droop_mv", "the leakage run", 2)
             droop_rate = sum(droop_mv) / len(droop_mv) * 1e-3 / 1e-3
 
-            caps = core_capacitances(netlist)
+            caps = core_ratios.gate_capacitances(netlist)
+            core_ratios.core_figures(caps)
+            couplings = core_ratios.model_couplings(caps)
         except BaseException:
             process.kill()
             process.wait()
@@ -82,7 +73,7 @@ def main():
         transistor, volts = transistor_codes(lux_model.parse_figures(text))
 
         # model at the same corner
-        parameters = lux_model.model_parameters(caps, attenuation, offset_mv * 1e-3, droop_rate)
+        parameters = lux_model.model_parameters(couplings, attenuation, offset_mv * 1e-3, droop_rate)
         binary = lux_model.compile_model(parameters, folder)
         model_codes = lux_model.model_pair(binary, volts[0], volts[1])
         differences = agreement(model_codes, transistor)

@@ -265,3 +265,17 @@ def test_cells_of_included_project_files_count():
 def test_missing_included_file_fails():
     with pytest.raises(RunError):
         lux_model.missing_kit_cells("title\n.include $ROOT/benches/none.inc\n", "")
+
+
+def test_model_couplings_subtract_the_dummy():
+    import core_ratios
+
+    caps = {("fga", "pin"): 5.2e-12, ("fgd", "pin"): 0.1e-12, ("fga", "ph"): 10e-15, ("fgd", "ph"): 1e-15}
+    caps.update({("fga", f"pb{k}"): 20e-15 * 2 ** k for k in range(8)})
+    caps[("fgd", "pb7")] = 2e-15
+    couplings = core_ratios.model_couplings(caps)
+    assert couplings["c_in"] == pytest.approx(5.1e-12)
+    assert couplings["c_in_gate"] == pytest.approx(5.2e-12)
+    assert couplings["c_half"] == pytest.approx(9e-15)
+    assert couplings["bits"][7] == pytest.approx(2.558e-12)
+    assert couplings["bits"][0] == pytest.approx(20e-15)

@@ -1,0 +1,202 @@
+lux_adc datasheet
+=================
+
+lux_adc is an 8-bit digitizer for the open-circuit voltage of a stack of three photodiodes, over 0 to 1.2 V at
+1 kS/s from a 10 kHz clock, in SKY130. It is a charge-redistribution SAR whose summing node is the floating
+gate of the comparator's input transistor, so its gain rests on the ratio of the input capacitor to the DAC's
+units. One LSB is 4.6875 mV.
+
+Error budget
+------------
+
+The untrimmed error of a conversion is the sum of the contributions below. Each is given in LSB at each
+corner of the specification, tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and
+each names the run that gave it and what was simulated. "Extracted core" means the floating-gate core from
+its layout with wiring capacitance, and the other blocks from their schematics with estimated wire loads.
+Runs under build/signoff/ are those of ``make check``; the figures are from the sign-off run of this design
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 44
+
+   * - Contribution (LSB)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run, and what it simulates
+   * - Quantisation
+     - ±0.50
+     - ±0.50
+     - ±0.50
+     - The half unit centres each code on its ideal input. The model's ramp on the extracted core at tt
+       (``make ramp``) gives -0.61 to +0.48 LSB over the span, which includes the gain and DNL below.
+   * - Offset, three sigma
+     - ±1.05
+     - ±1.04
+     - ±1.08
+     - Offset bench, 30 fixed-seed samples on the extracted core with schematic blocks. At tt from
+       ``make check`` (offset_sigma 1.65 mV), at ss_cold and ff_hot from ``signoff sim signoff/lux_adc.toml
+       offset --corner ss_cold,ff_hot --samples 30`` (1.62 and 1.68 mV). Without mismatch the offset is
+       -0.10 to -0.13 mV, under 0.03 LSB.
+   * - Gain from the extracted ratios, at full scale
+     - -0.11
+     - -0.09
+     - -0.13
+     - core_ratio row of ``make check`` (-0.043, -0.037 and -0.051 %), from the extracted core's netlist.
+   * - Droop over the search
+     - ±0.012
+     - ±0.010
+     - ±0.014
+     - core_droop row of lux_fgcore's sign-off (0.055, 0.047 and 0.065 mV over 1 ms), extracted core.
+   * - Noise, three sigma
+     - ±0.15
+     - ±0.12
+     - ±0.18
+     - Noise bench of ``make check`` (0.23, 0.18 and 0.28 mV rms), an estimate from ``.noise`` on the
+       extracted core, since ngspice has no periodic noise analysis.
+   * - Sum of the above
+     - ±1.83
+     - ±1.76
+     - ±1.90
+     - Worst-case sum.
+   * - Limit of the specification
+     - ±2
+     - ±4
+     - ±4
+     - The typical row holds at tt, and the corner row at every corner.
+   * - Converter over mismatch
+     - MISMATCH_RANGE
+     - not run
+     - not run
+     - ``make mismatch``, eight voltages over 10 fixed-seed samples, every block as transistors with the
+       extracted core (doc/mismatch.rst).
+   * - Converter without mismatch
+     - -0.47 to +0.33
+     - -0.47 to +0.33
+     - -0.47 to +0.33
+     - Conversion bench of ``make check``, eight voltages, every block as transistors with the extracted
+       core. The codes are the same at all three corners.
+
+The offset dominates, and it is the only contribution that grows with mismatch, so the sum at tt leaves 0.17
+LSB to the typical limit. The conversion bench's own error, measured on the eight bench voltages with every
+block as transistors, stays inside the quantisation band at every corner, and over 10 mismatch samples it
+stays inside the sum.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for the analog blocks and the logic
+   * - VREF
+     - input
+     - 1.2 V
+     - DAC reference
+   * - IBIAS
+     - input
+     - 100 nA into the pin
+     - bias current
+   * - IN
+     - input
+     - 0 to 1.2 V
+     - anode of the photodiode stack
+   * - CLK
+     - input
+     - VDD logic
+     - 10 kHz clock
+   * - RST_N
+     - input
+     - VDD logic
+     - asynchronous reset, active low
+   * - D[7:0]
+     - output
+     - VDD logic
+     - result of the last conversion
+   * - EOC
+     - output
+     - VDD logic
+     - high for one period after D changes
+
+Sequence
+--------
+
+A conversion takes ten clock periods. In periods 0 and 1 the reset switches hold both floating gates at VR
+while the input plate sits on IN, and the switches open on the falling edge of period 1, which is the
+sampling instant. On the rising edge of period 2 the input plate moves to VSS together with the MSB trial,
+and the bits are then tried from bit 7 down. The latch decides on each falling edge and the logic registers
+the decision on the next rising edge. D loads and EOC rises on the rising edge that starts the next
+conversion, and EOC stays high for one period. The converter runs freely while RST_N is high. RST_N low holds
+it in period 0, and after its release the first EOC comes on the twelfth rising edge.
+
+The host should register D on the rising edge that ends the EOC period. The input must settle within the
+150 us that the input plate spends on IN before each sampling instant.
+
+Transfer curve
+--------------
+
+The model is a real-number SystemVerilog module (model/lux_adc_model.sv) driven by lux_sar's RTL. Its
+capacitances come from the extracted core's netlist, and its offset, attenuation and droop from a trip-point
+run and a leakage run at the same corner. At tt the model bench converts the eight bench voltages with the
+transistors and with the model, both in the same run, and the two give the same code on all eight
+(model_agreement 0 LSB, ``make check``).
+
+.. image:: transfer.png
+
+The transfer curve is the model's ramp at tt on the extracted core without mismatch (``make ramp``), with the
+transistors' eight codes from the conversion bench. Its error stays within -0.61 and +0.48 LSB over the span,
+except at the two ends, where the code clamps.
+
+.. image:: error_corners.png
+
+The eight voltages convert to the same codes at tt, ss_cold and ff_hot (conversion bench of ``make check``,
+extracted core).
+
+Linearity
+---------
+
+The linearity bench draws the kit's MIM mismatch for each of the 30 fixed-seed samples on the extracted core,
+reads back every unit's value, and converts a ramp of 1/64 LSB steps with the model. Over the 30 samples the
+worst DNL lies between -0.094 and -0.016 LSB, and no code is missing (``make check``).
+
+.. image:: dnl_histogram.png
+
+The kit also holds a larger MIM mismatch figure, 2.8 % um in the ngspice model of its reference library,
+against the 0.47 % um that the sign-off simulates. With each unit's draw scaled to that figure, the worst
+DNL of the 30 samples lies between -0.454 and +0.218 LSB, still within 0.5 LSB, and no code is missing. The
+same run checks the sign-off's draw itself. The spread of the 1218 unit draws of a sample was 0.141 to
+0.155 %, with a mean of 0.1487 % over the 30 samples, against 0.47 % um over 3.15 um, or 0.1492 %. Each unit
+of the extracted core therefore gets its own draw.
+
+.. image:: offset_histogram.png
+
+The input-referred offset of the 30 samples at tt (offset bench of ``make check``) has a sigma of 1.65 mV,
+against the specification's 3 mV.
+
+Power
+-----
+
+The converter draws 1.64 uW at tt, 1.8 V and 27 C at 1 kS/s, reference charge included (conversion bench of
+``make check``, against 6 uW). The preamplifier's 0.5 uA tail takes about half of it.
+
+.. image:: power_breakdown.png
+
+The split comes from one run of ``make power`` at tt (doc/power_tt.txt), which puts an ammeter on each
+block's supply. The extracted core takes no current of its own. The plate drivers' share sits in the
+front end's VDD and in VREF.
+
+Layout
+------
+
+The floating-gate core is drawn, and the other blocks are schematics. The core measures 334 x 86 um
+(28,551 um2), and its DRC is clean and its LVS matches in lux_fgcore's sign-off.
+
+.. image:: lux_fgcore_layout.png

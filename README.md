@@ -69,8 +69,14 @@ that printed the figure, under build/signoff/lux_adc/spec/.
 | noise_stretch | at most 1 mV | 0.18 to 0.28 mV, an estimate from .noise | each corner | extracted | noise |
 | core_droop | within 2.3 mV | -0.064 to +0.065 mV | each corner | extracted, core alone | core_droop (signoff/lux_fgcore.toml) |
 | core_area | reported | 28,551 um2 | | drawn | LVS of lux_fgcore |
-| dnl, missing_codes, model_agreement | | not built yet | | | |
-| logic_bench, logic_reset, flow rows | | not built yet | | | |
+| dnl | within 0.5 LSB | -0.094 to -0.016 LSB | tt, 30 samples | extracted, model | linearity |
+| missing_codes | none | 0 in every sample | tt, 30 samples | extracted, model | linearity |
+| model_agreement | within 1 LSB | 0 LSB on all eight voltages | tt, four parts | extracted | model |
+| logic_bench | no failure | 0 failures | RTL and model in Icarus | | logic |
+| logic_reset | no unknown output | 0 | RTL in Icarus | | logic |
+| flow_violations | none | 0 | routed lux_sar | | flow |
+| setup_slack | at least 0 ns | 4.12 ns | slow and fast corners, 5 % derate | | flow |
+| hold_slack | at least 0 ns | 0.18 ns | slow and fast corners, 5 % derate | | flow |
 
 The eight bench voltages give the same codes at every corner, each the nearest code to V_IN / 4.6875 mV:
 
@@ -97,11 +103,29 @@ same run.
 | core_carry | within 0.1 unit | -0.028 to +0.002 unit | core_ratios (extracted core) |
 | reset_spread | within 0.1 LSB | at most 0.0005 LSB | conversion |
 | reset_spread_stack | within 0.1 LSB | at most 0.0003 LSB | stack |
+| dnl_wide | within 0.5 LSB | -0.454 to +0.218 LSB over 30 samples, each unit's draw scaled to 2.8 % um | linearity |
 
-Two planted faults are caught in the same CI run: a NAND SR stage in the latch
-(tests/faults/latch_nand_sr.patch, by latch_decisions in lux_adc's sign-off) and one unit of bit 6 drawn on
-bit 5's bus (tests/faults/layout_bit6_on_bit5.patch, by LVS in lux_fgcore's sign-off). The crossing corners
+Four planted faults are caught in the same CI run. A NAND SR stage in the latch
+(tests/faults/latch_nand_sr.patch) fails latch_decisions, and bit 6 drawn with 63 units in both the netlist
+generator and the layout script (tests/faults/core_bit6_short.patch) fails dnl, both in lux_adc's sign-off.
+The LSB decision registered one period late in lux_sar's RTL (tests/faults/sar_lsb_late.patch) fails
+logic_bench there too. One unit of bit 6 drawn on bit 5's bus (tests/faults/layout_bit6_on_bit5.patch) fails
+LVS in lux_fgcore's sign-off. The crossing corners
 outside CI are in doc/cross_corners.rst, where every row is met. Open items are listed in signoff/pending.
+
+The datasheet, doc/datasheet.rst, opens with the error budget at each corner and shows the main curves.
+
+## Model and logic
+
+The real-number model, model/lux_adc_model.sv, is the charge balance of the floating gate driven by lux_sar's
+RTL in Icarus. The model bench (scripts/model_bench.py) converts each part's two voltages with the transistors,
+runs the offset bench's trip point and the droop bench's leakage at the same corner, reads the capacitances
+from the extracted core, and converts the same two voltages with the model. The linearity bench
+(scripts/linearity.py) reads every MIM unit's value as the run's mismatch draws it and converts a ramp with
+the model. The logic bench (benches/logic_tb.sv, with the reset test benches/reset_tb.sv, run by
+scripts/logic_bench.py) checks every code at its ideal input and just inside half an LSB either side. The
+flow script, scripts/flow_sar.py, runs the kit's stock OpenROAD flow on lux_sar (flow/) and times the routed
+block at the slow and fast corners.
 
 ## Layout
 
@@ -119,7 +143,8 @@ The picture is drawn from the GDS by scripts/layout_png.py (`make picture`).
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys,
-Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with pytest. Only a last
+Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 kit
+under `$PDK_ROOT` and Python 3 with pytest and matplotlib. Only a last
 line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed is on the
 list in signoff/pending, which CI prints.
 
@@ -138,7 +163,9 @@ Draw the floating-gate core into build/gds/lux_fgcore.gds, and redraw its pictur
 
 Outside CI, `make cross` runs the crossing corners of doc/cross_corners.rst, `make mismatch` converts the
 eight voltages over 10 mismatch samples at tt, and `make steps` compares the conversion bench's step control
-with the tight setting at the three corners.
+with the tight setting at the three corners. `make power` splits the power by block, `make ramp` converts a
+fine ramp with the model at tt, and `make datasheet` redraws the datasheet's curves from the last `make check`
+and those records.
 
 ## Run times
 
