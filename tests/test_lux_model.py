@@ -279,3 +279,12 @@ def test_model_couplings_subtract_the_dummy():
     assert couplings["c_half"] == pytest.approx(9e-15)
     assert couplings["bits"][7] == pytest.approx(2.558e-12)
     assert couplings["bits"][0] == pytest.approx(20e-15)
+
+
+def test_rising_droop_reads_low(tmp_path):
+    # 5 LSB a millisecond at the input: the gate has risen by about 4 LSB when the last bits are tried
+    parameters = lux_model.model_parameters(IDEAL, 0.49, 0.0, 5 * LSB / 1e-3)
+    binary = lux_model.compile_model(parameters, tmp_path)
+    low, high = lux_model.model_pair(binary, 0.370, 0.850)
+    assert 73 <= low <= 78
+    assert 175 <= high <= 180
