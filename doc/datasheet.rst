@@ -66,11 +66,11 @@ state.
      - ±4
      - The typical row holds at tt, and the corner row at every corner.
    * - Converter over mismatch
-     - MISMATCH_RANGE
+     - -1.07 to +0.93
      - not run
      - not run
      - ``make mismatch``, eight voltages over 10 fixed-seed samples, every block as transistors with the
-       extracted core (doc/mismatch.rst).
+       extracted core (runs build/mismatch/runs and build/mismatch/part3, doc/mismatch.rst).
    * - Converter without mismatch
      - -0.47 to +0.33
      - -0.47 to +0.33

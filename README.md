@@ -84,8 +84,8 @@ The eight bench voltages give the same codes at every corner, each the nearest c
 |---|---|---|---|---|---|---|---|---|
 | code | 11 | 245 | 45 | 215 | 79 | 181 | 113 | 147 |
 
-Over 10 mismatch samples at tt they stay within -1.07 and +0.93 LSB (`make mismatch`, run before the SAR's
-reset release moved to the falling edge; doc/mismatch.rst).
+Over 10 mismatch samples at tt they stay within -1.07 and +0.93 LSB (the schematic blocks with the extracted
+core, runs build/mismatch/runs and build/mismatch/part3 of `make mismatch`'s command; doc/mismatch.rst).
 
 The project's own rows guard the failing cases of the design reviews (doc/design_review.rst). All are met in the
 same run.
