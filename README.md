@@ -169,12 +169,12 @@ and those records.
 
 ## Run times
 
-A whole run of `.ci/run` on a fresh clone with an empty HOME took 1421 s (23.7 minutes) on 8 cores, and both
-configurations ended as they should: SIGNOFF PASS for lux_fgcore and SIGNOFF OPEN for lux_adc, whose open rows
-are all on the pending list. The conversion and stack benches dominate. Their 21 two-conversion runs took 345
-to 535 s each, side by side, which misses the 7 minutes aimed at in the slower runs (listed in
-signoff/pending). An offset sample takes about 20 s, and DRC, LVS and extraction of the core take seconds.
-`make steps` records the step-control comparison behind these times in doc/design_notes.rst.
+A whole run of `.ci/run` on a fresh clone with an empty HOME took 1628 s (27.1 minutes) on 8 cores, and both
+configurations ended with SIGNOFF PASS; lux_adc's spec phase took 1537 s and its faults 72 s. The conversion,
+stack and model benches dominate. Their 25 two-conversion runs took 343 to 453 s each, side by side, which
+misses the 7 minutes aimed at in the slower runs (listed in signoff/pending). An offset sample takes about 20 s,
+and DRC, LVS and extraction of the core take seconds. `make steps` records the step-control comparison behind
+these times in doc/design_notes.rst.
 
 ## Notes
 
