@@ -279,6 +279,13 @@ def model_couplings(caps):
     }
 
 
+def core_couplings(path, cap=None, values=None):
+    """The model's couplings from the core's netlist, once core_figures has checked its wiring."""
+    caps = gate_capacitances(path, cap, values)
+    core_figures(caps)
+    return model_couplings(caps)
+
+
 def figure(value):
     return f"{round(value, 4) + 0.0:.4f}"
 

@@ -4,6 +4,7 @@
 import argparse
 import math
 import re
+import statistics
 import sys
 
 import core_ratios
@@ -64,13 +65,14 @@ def parse_readout(text, names):
     return values
 
 
+def nominal(width, length, cap):
+    """A unit's value without mismatch."""
+    return core_ratios.mim_capacitance(width, length, 1.0, cap)
+
+
 def draws(units, values, cap):
     """Relative draw of each unit against its value without mismatch."""
-    result = {}
-    for name, width, length in units:
-        nominal = core_ratios.mim_capacitance(width, length, 1.0, cap)
-        result[name] = values[name] / nominal - 1
-    return result
+    return {name: values[name] / nominal(width, length, cap) - 1 for name, width, length in units}
 
 
 def wide_factor(width, length, cap):
@@ -82,11 +84,8 @@ def wide_factor(width, length, cap):
 
 
 def scaled_values(units, unit_draws, cap, factor_of=wide_factor):
-    values = {}
-    for name, width, length in units:
-        nominal = core_ratios.mim_capacitance(width, length, 1.0, cap)
-        values[name] = nominal * (1 + unit_draws[name] * factor_of(width, length, cap))
-    return values
+    return {name: nominal(width, length, cap) * (1 + unit_draws[name] * factor_of(width, length, cap))
+            for name, width, length in units}
 
 
 def spread_pct(units, unit_draws, width=3.0, length=3.0):
@@ -94,8 +93,7 @@ def spread_pct(units, unit_draws, width=3.0, length=3.0):
     sample = [unit_draws[name] for name, w, l in units if w == width and l == length]
     if len(sample) < 2:
         raise RunError(f"fewer than two {width} x {length} um units")
-    mean = sum(sample) / len(sample)
-    return 100 * math.sqrt(sum((x - mean) ** 2 for x in sample) / (len(sample) - 1))
+    return 100 * statistics.stdev(sample)
 
 
 def expected_spread_pct(cap, width=3.0, length=3.0):
@@ -132,9 +130,7 @@ def ramp(parameters, folder, name):
 
 
 def core_parameters(netlist, cap, values):
-    caps = core_ratios.gate_capacitances(netlist, cap, values)
-    core_ratios.core_figures(caps)
-    core = core_ratios.model_couplings(caps)
+    core = core_ratios.core_couplings(netlist, cap, values)
     # The decisions take only the sign of the gate's move, so with no offset or droop the total and
     # the attenuation do not bear on the codes. The architecture's attenuation stands in.
     return lux_model.model_parameters(core, 0.49, 0.0, 0.0)
@@ -164,11 +160,12 @@ def main(argv=None):
         # the ramp of the run's own draw, for the datasheet's transfer curve
         rows = ["vin_v,code"] + [f"{vin:.9f},{code}" for vin, code in points]
         (folder / "ramp.csv").write_text("\n".join(rows) + "\n", encoding="utf-8")
+        spread = spread_pct(units, unit_draws)
     except (RunError, core_ratios.NetlistError, OSError, ValueError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
 
-    print(f"unit_spread_pct = {spread_pct(units, unit_draws):.4f}")
+    print(f"unit_spread_pct = {spread:.4f}")
     print(f"unit_spread_expected_pct = {expected_spread_pct(cap):.4f}")
     print(f"dnl_lsb = {worst:.4f}")
     print(f"missing_codes = {missing}")

@@ -7,6 +7,9 @@ import core_ratios
 import lux_model
 from lux_model import RunError
 
+# the leakage run holds the gates for 1 ms, so its droop in mV is also the rate in V/s
+DROOP_WINDOW_S = 1e-3
+
 
 def transistor_codes(figures):
     codes = lux_model.single(figures, "code", "the conversion run", 2)
@@ -59,11 +62,9 @@ def main():
             droop = lux_model.parse_figures(lux_model.run_ngspice(
                 lux_model.compose_deck(lux_model.ROOT / "benches/droop.sp", header, netlist), folder, "droop"))
             droop_mv = lux_model.single(droop, "droop_mv", "the leakage run", 2)
-            droop_rate = sum(droop_mv) / len(droop_mv) * 1e-3 / 1e-3
+            droop_rate = sum(droop_mv) / len(droop_mv) * 1e-3 / DROOP_WINDOW_S
 
-            caps = core_ratios.gate_capacitances(netlist)
-            core_ratios.core_figures(caps)
-            couplings = core_ratios.model_couplings(caps)
+            couplings = core_ratios.core_couplings(netlist)
         except BaseException:
             process.kill()
             process.wait()
