@@ -169,12 +169,13 @@ and those records.
 
 ## Run times
 
-A whole run of `.ci/run` on a fresh clone with an empty HOME took 1628 s (27.1 minutes) on 8 cores, and both
-configurations ended with SIGNOFF PASS; lux_adc's spec phase took 1537 s and its faults 72 s. The conversion,
-stack and model benches dominate. Their 25 two-conversion runs took 343 to 453 s each, side by side, which
-misses the 7 minutes aimed at in the slower runs (listed in signoff/pending). An offset sample takes about 20 s,
-and DRC, LVS and extraction of the core take seconds. `make steps` records the step-control comparison behind
-these times in doc/design_notes.rst.
+Two runs of `.ci/run` on fresh clones with an empty HOME took 1628 s and 1801 s (27.1 and 30.0 minutes) on 8
+cores, the second 1 s over the 30 minutes aimed at (listed in signoff/pending), and both ended with SIGNOFF PASS
+for both configurations; lux_adc's spec phase took 1537 and 1706 s and its faults 72 and 71 s. The conversion,
+stack and model benches dominate. Their 25 two-conversion runs took 343 to 453 s each in the first run and 368
+to 523 s in the second, side by side, which misses the 7 minutes aimed at in the slower runs (listed in
+signoff/pending). An offset sample takes about 20 s, and DRC, LVS and extraction of the core take seconds. `make
+steps` records the step-control comparison behind these times in doc/design_notes.rst.
 
 ## Notes
 
