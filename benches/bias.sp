@@ -16,7 +16,7 @@ rpin pin_source pin 1k
 
 xcore pin 0 0 0 0 0 0 0 0 0 rst vr da dd tail 0 lux_fgcore
 xpre da dd tail vbn vbp preamp_supply 0 lux_preamp
-xbias ibias vbn vbp vr vdd 0 lux_bias
+xbias vdd ibias vbn vbp vr vdd 0 lux_bias
 
 * the latch as load, held in its reset
 * Its SR stage is set, since a plain operating point leaves it balanced half-way and drawing current.

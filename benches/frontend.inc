@@ -13,7 +13,7 @@ cibias ibias 0 1p
 * The preamp draws only its tail current, so this reads the tail for the current add-up check.
 vpreamp vdd preamp_vdd 0
 
-xfront vdd preamp_vdd 0 vref ibias in clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6
+xfront vdd preamp_vdd 0 vref ibias vdd in clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6
 + dacn7 cmp lux_frontend
 
 * six gate inputs of the SAR on CMP

@@ -32,9 +32,9 @@ vhigh high_source 0 1.2
 rhigh high_source in_high 1meg
 chigh in_high 0 4p
 
-xlow vdd vdd 0 vref ibias_low in_low clk rst_fg sample halfn rest rest rest rest rest rest rest dacn7
+xlow vdd vdd 0 vref ibias_low vdd in_low clk rst_fg sample halfn rest rest rest rest rest rest rest dacn7
 + cmp_low lux_frontend
-xhigh vdd vdd 0 vref ibias_high in_high clk rst_fg sample halfn rest rest rest rest rest rest rest dacn7
+xhigh vdd vdd 0 vref ibias_high vdd in_high clk rst_fg sample halfn rest rest rest rest rest rest rest dacn7
 + cmp_high lux_frontend
 
 .options gmin=1e-12

@@ -1,21 +1,24 @@
 lux_plate input plate settling across the range, switch overlap and plate drivers
 
-xplate sample halfn dacn dacn dacn dacn dacn dacn dacn dacn in pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
-+ vref vdd 0 lux_plate
+xplate sample halfn dacn_lower dacn_lower dacn_lower dacn_lower dacn_lower dacn_lower dacn_lower dacn7 in
++ pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vref vdd 0 lux_plate
 
-* plate loads with the far plate held at VSS
-* Each is one cap_mim_m3_1 of the area of its 2 x 2 um units, so it matches their capacitance at nominal.
-* C_IN gets four more units for its wiring.
-xcin 0 pin sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
-xcb7 0 pb7 sky130_fd_pr__cap_mim_m3_1 w=24.17 l=24.17
-xcb6 0 pb6 sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
-xcb5 0 pb5 sky130_fd_pr__cap_mim_m3_1 w=12.01 l=12.01
-xcb4 0 pb4 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
-xcb3 0 pb3 sky130_fd_pr__cap_mim_m3_1 w=5.93 l=5.93
-xcb2 0 pb2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
-xcb1 0 pb1 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
-xcb0 0 pb0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xch 0 ph sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
+* plate loads, the drawn core from its extraction
+* VR is held, and the pair sits on it so that it carries no current.
+xcore pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 rst vr vr vr vr 0 lux_fgcore
+vvr vr 0 0.8
+
+* routes from the drivers to the core's ports, as lux_frontend estimates them
+cwire_pin pin 0 10f
+cwire_ph ph 0 10f
+cwire_pb0 pb0 0 10f
+cwire_pb1 pb1 0 10f
+cwire_pb2 pb2 0 10f
+cwire_pb3 pb3 0 10f
+cwire_pb4 pb4 0 10f
+cwire_pb5 pb5 0 10f
+cwire_pb6 pb6 0 10f
+cwire_pb7 pb7 0 10f
 
 * supplies
 vdd vdd 0 {vdd}
@@ -32,16 +35,27 @@ csource in 0 4p
 * logic from the bench, SAMPLE high for the last 200 us of each 1 ms
 vsample sample_source 0 pulse(0 {vdd} 800u 3n 3n 200u 1m)
 rsample sample_source sample 1k
-* every DACN low and HALFN high from 200 to 600 us of each 1 ms
-vdacn dacn_source 0 pulse({vdd} 0 200u 3n 3n 400u 1m)
-rdacn dacn_source dacn 1k
-vhalfn halfn_source 0 pulse(0 {vdd} 200u 3n 3n 400u 1m)
+
+* reset switches, closed from the start and while the plate sits on IN, as in the converter
+* They open 10 us after the plate is read, so that the gates float whenever the DAC plates move. A gate
+* held through the switch would keep current flowing in every plate for microseconds after an edge.
+vrst rst_source 0 pwl(0 {vdd} 150u {vdd} 150.003u 0 800u 0 800.003u {vdd} 960u {vdd} 960.003u 0 1150u 0 r=150u)
+rrst rst_source rst 1k
+
+* the MSB trial at 200 us of each 1 ms, DACN7 low and HALFN high, then the other bits from 300 us
+* PB7 thus drives its plate against the rest of the gate's capacitance, its largest load in a conversion.
+* Every plate returns to its reset level as SAMPLE rises and the reset switches close, as in the converter.
+vdacn7 dacn7_source 0 pulse({vdd} 0 200u 3n 3n 600u 1m)
+rdacn7 dacn7_source dacn7 1k
+vhalfn halfn_source 0 pulse(0 {vdd} 200u 3n 3n 600u 1m)
 rhalfn halfn_source halfn 1k
+vdacn_lower dacn_lower_source 0 pulse({vdd} 0 300u 3n 3n 500u 1m)
+rdacn_lower dacn_lower_source dacn_lower 1k
 
 * tight tolerance, since the error is read in tens of microvolts
 .option reltol=1e-5
 .csparam vsupply={vdd}
-.save v(pin) v(source) v(pb7) v(ph) v(vref) v(sample) i(vref) @m.xplate.xtgn.msky130_fd_pr__nfet_01v8[id]
+.save v(pin) v(source) v(pb7) v(ph) v(vref) v(sample) v(rst) v(xcore.fga) i(vref) @m.xplate.xtgn.msky130_fd_pr__nfet_01v8[id]
 + @m.xplate.xtgp.msky130_fd_pr__pfet_01v8[id] @m.xplate.xgnd.msky130_fd_pr__nfet_01v8[id]
 + @d.xplate.xtgpwell.dsky130_fd_pr__model__parasitic__diode_pd2nw[id]
 
@@ -105,7 +119,7 @@ echo "driver_settle_ns = $&settle_ns"
 
 * static current from VREF with the plates high, then low
 meas tran plates_high avg i(vref) from=3.4m to=3.59m
-meas tran plates_low avg i(vref) from=3.7m to=3.79m
+meas tran plates_low avg i(vref) from=3.85m to=3.94m
 let static_na = abs(plates_high)*1e9
 if abs(plates_low)*1e9 gt static_na
   let static_na = abs(plates_low)*1e9

@@ -9,26 +9,29 @@ module reset_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       en = 1'b1;
+    logic       start = 1'b1;
     logic       cmp;
-    logic       rst_fg, sample, halfn, eoc;
+    logic       rst_fg, sample, halfn, bias_en, latch_clk, eoc;
     logic [7:0] dacn, d;
 
     logic armed = 1'b0;
     int   unknown_outputs = 0;
     int   seed = 11;
 
-    lux_sar dut (.clk, .rst_n, .cmp, .rst_fg, .sample, .halfn, .dacn, .d, .eoc);
+    lux_sar dut (.clk, .rst_n, .en, .start, .cmp, .rst_fg, .sample, .halfn, .dacn, .bias_en, .latch_clk, .d,
+                 .eoc);
 
     always #HALF clk = ~clk;
 
     // comparator
-    // It is unknown in reset and wherever every plate is at VSS, since the logic must ignore it there,
-    // and a fixed-seed random decision during the search.
+    // It is unknown in reset, wherever every plate is at VSS and while the front end is powered down,
+    // since the logic must ignore it there, and a fixed-seed random decision during the search.
     initial cmp = 1'bx;
 
-    always @(negedge clk)
-        if (rst_n !== 1'b1 || dacn === 8'hff) cmp <= 1'bx;
-        else                                  cmp <= 1'($random(seed));
+    always @(negedge latch_clk)
+        if (rst_n !== 1'b1 || dacn === 8'hff || bias_en !== 1'b1) cmp <= 1'bx;
+        else                                                      cmp <= 1'($random(seed));
 
     always @(negedge rst_n) cmp = 1'bx;
 
@@ -45,6 +48,8 @@ module reset_tb;
         check("sample", $isunknown(sample), $sformatf("%b", sample));
         check("halfn", $isunknown(halfn), $sformatf("%b", halfn));
         check("dacn", $isunknown(dacn), $sformatf("%b", dacn));
+        check("bias_en", $isunknown(bias_en), $sformatf("%b", bias_en));
+        check("latch_clk", $isunknown(latch_clk), $sformatf("%b", latch_clk));
         check("d", $isunknown(d), $sformatf("%b", d));
         check("eoc", $isunknown(eoc), $sformatf("%b", eoc));
     endtask
@@ -54,6 +59,8 @@ module reset_tb;
     always @(sample) check("sample", $isunknown(sample), $sformatf("%b", sample));
     always @(halfn)  check("halfn", $isunknown(halfn), $sformatf("%b", halfn));
     always @(dacn)   check("dacn", $isunknown(dacn), $sformatf("%b", dacn));
+    always @(bias_en) check("bias_en", $isunknown(bias_en), $sformatf("%b", bias_en));
+    always @(latch_clk) check("latch_clk", $isunknown(latch_clk), $sformatf("%b", latch_clk));
     always @(d)      check("d", $isunknown(d), $sformatf("%b", d));
     always @(eoc)    check("eoc", $isunknown(eoc), $sformatf("%b", eoc));
 

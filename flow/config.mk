@@ -13,10 +13,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 
 # corners
-# The flow repairs both corners together, ss at -40 C and 1.60 V and ff at 100 C and 1.95 V, the
-# kit's views nearest to the specification's.
+# The flow repairs three corners together, the kit's views nearest to the specification's: ss at -40 C
+# and 1.60 V, ff at 100 C and 1.95 V, and ff at -40 C and 1.95 V, which bounds hold at the cold end.
 LUX_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow fast fast_cold
 export SLOW_LIB_FILES = $(LUX_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LUX_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_COLD_LIB_FILES = $(LUX_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1

@@ -28,6 +28,14 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 5 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# EN and START
+# Both are asynchronous too and pass synchronizers of their own, which get the same bound. In reset EN
+# also reaches the front end's outputs directly, and those paths keep the outputs' own constraint.
+set modes [get_ports {en start}]
+set_input_delay -clock clk 0 $modes
+set_max_delay 5 -ignore_clock_latency -from $modes -to [all_registers -data_pins]
+set_false_path -hold -from $modes
+
 # host outputs
 # The host registers D and EOC on a rising edge and needs them 1 us ahead of it.
 set_output_delay -clock clk -max 1000 [get_ports {d[*] eoc}]
@@ -36,6 +44,11 @@ set_output_delay -clock clk -min 0 [get_ports {d[*] eoc}]
 # analog front end
 # The plate drivers and the reset switches must settle before the latch decides on the falling edge,
 # and we leave them 40 us of the 50.
-set front_end [get_ports {dacn[*] halfn sample rst_fg}]
+set front_end [get_ports {dacn[*] halfn sample rst_fg bias_en}]
 set_output_delay -clock clk -clock_fall -max 40000 $front_end
 set_output_delay -clock clk -clock_fall -min 0 $front_end
+
+# latch clock
+# LATCH_CLK is CLK held high while the front end sleeps, so it leaves as a clock of its own and the
+# latch's timing goes on from it in the comparator's input delay.
+create_generated_clock -name latch_clk -source [get_ports clk] -combinational [get_ports latch_clk]

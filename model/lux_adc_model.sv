@@ -18,23 +18,36 @@ module lux_adc_model #(
     parameter real C_BIT7  = 2.56e-12,
     // the gate's total, gate and junction capacitance included (F)
     parameter real C_TOTAL = 10.45e-12,
-    // comparator offset and droop, both at the gate (V, V/s)
+    // comparator offset at the gate (V)
     parameter real OFFSET  = 0.0,
-    parameter real DROOP   = 0.0
+    // droop rates at the gate (V/s), measured with the gate at GATE_LOW and GATE_HIGH from the dummy (V)
+    parameter real DROOP_LOW  = 0.0,
+    parameter real DROOP_HIGH = 0.0,
+    parameter real GATE_LOW   = -0.27,
+    parameter real GATE_HIGH  = 0.27
 ) (
     input  real        vin,
     input  real        vref,
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       en,
+    input  logic       start,
     output logic [7:0] d,
     output logic       eoc
 );
 
     logic       cmp = 1'b0;
-    logic       rst_fg, sample, halfn;
+    logic       rst_fg, sample, halfn, bias_en, latch_clk;
     logic [7:0] dacn;
 
-    lux_sar sar (.clk, .rst_n, .cmp, .rst_fg, .sample, .halfn, .dacn, .d, .eoc);
+    lux_sar sar (.clk, .rst_n, .en, .start, .cmp, .rst_fg, .sample, .halfn, .dacn, .bias_en, .latch_clk, .d,
+                 .eoc);
+
+    initial
+        if (GATE_LOW == GATE_HIGH) begin
+            $display("lux_adc_model: the droop's two gate levels are both %g V", GATE_LOW);
+            $fatal(1);
+        end
 
     // plate voltages
     // The input plate follows IN until the sample gate opens, the half unit sits at VREF during reset,
@@ -47,13 +60,38 @@ module lux_adc_model #(
         return charge;
     endfunction
 
+    // droop
+    // The leakage changes sign with the gate's distance from VR, so the rate is the line through the two
+    // measured points. The search keeps the gate between them, and the line goes on past them unchanged.
+    function automatic real droop_rate(real gate);
+        return DROOP_LOW + (DROOP_HIGH - DROOP_LOW) * (gate - GATE_LOW) / (GATE_HIGH - GATE_LOW);
+    endfunction
+
     // charge held at the sampling instant
     real sampled_charge = 0.0;
-    real sampled_at = 0.0;
+    real held_charge = 0.0;
+    real drooped = 0.0;
+    real drooped_at = 0.0;
 
     always @(negedge rst_fg) begin
         sampled_charge = plate_charge();
-        sampled_at = $realtime;
+        held_charge = sampled_charge;
+        drooped = 0.0;
+        drooped_at = $realtime;
+    end
+
+    // The droop is integrated in steps between plate moves and decisions, each at the rate of the gate
+    // level that the step began with.
+    function automatic void integrate_droop();
+        if (rst_fg === 1'b0)
+            drooped += droop_rate((held_charge - sampled_charge) / C_TOTAL + drooped)
+                       * ($realtime - drooped_at) * 1e-9;
+        drooped_at = $realtime;
+    endfunction
+
+    always @(sample, halfn, dacn, vin, vref) begin
+        integrate_droop();
+        held_charge = plate_charge();
     end
 
     // gate against the dummy
@@ -61,11 +99,14 @@ module lux_adc_model #(
     function automatic real gate_difference();
         if (rst_fg !== 1'b0)
             return 0.0;
-        return (plate_charge() - sampled_charge) / C_TOTAL + DROOP * ($realtime - sampled_at) * 1e-9;
+        integrate_droop();
+        return (plate_charge() - sampled_charge) / C_TOTAL + drooped;
     endfunction
 
-    // comparator, held by the SR stage until the next falling edge
-    always @(negedge clk)
-        cmp <= gate_difference() > OFFSET;
+    // comparator
+    // It decides as the latch's clock falls and its SR stage holds the result until the next fall. Without
+    // bias its decision is unknown, so that the logic can never use one.
+    always @(negedge latch_clk)
+        cmp <= (bias_en === 1'b1) ? (gate_difference() > OFFSET) : 1'bx;
 
 endmodule

@@ -16,7 +16,10 @@ module model_tb;
     parameter real C_BIT7  = 2.56e-12;
     parameter real C_TOTAL = 10.45e-12;
     parameter real OFFSET  = 0.0;
-    parameter real DROOP   = 0.0;
+    parameter real DROOP_LOW  = 0.0;
+    parameter real DROOP_HIGH = 0.0;
+    parameter real GATE_LOW   = -0.27;
+    parameter real GATE_HIGH  = 0.27;
     parameter real VREF    = 1.2;
 
     localparam time HALF = 50_000;
@@ -25,17 +28,20 @@ module model_tb;
     real        vref = VREF;
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       en = 1'b1;
+    logic       start = 1'b1;
     logic [7:0] d;
     logic       eoc;
 
     lux_adc_model #(
         .C_IN(C_IN), .C_HALF(C_HALF), .C_BIT0(C_BIT0), .C_BIT1(C_BIT1), .C_BIT2(C_BIT2), .C_BIT3(C_BIT3),
         .C_BIT4(C_BIT4), .C_BIT5(C_BIT5), .C_BIT6(C_BIT6), .C_BIT7(C_BIT7), .C_TOTAL(C_TOTAL),
-        .OFFSET(OFFSET), .DROOP(DROOP)
-    ) adc (.vin, .vref, .clk, .rst_n, .d, .eoc);
+        .OFFSET(OFFSET), .DROOP_LOW(DROOP_LOW), .DROOP_HIGH(DROOP_HIGH), .GATE_LOW(GATE_LOW),
+        .GATE_HIGH(GATE_HIGH)
+    ) adc (.vin, .vref, .clk, .rst_n, .en, .start, .d, .eoc);
 
     // clock and reset as in the conversion bench
-    // CLK rises at 50 us and every 100 us after, and RST_N is released at 40 us.
+    // CLK rises at 50 us and every 100 us after, RST_N is released at 40 us, and EN and START stay high.
     initial begin
         #HALF;
         forever begin

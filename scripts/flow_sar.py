@@ -18,6 +18,7 @@ THREADS = 2
 LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+    "fast_cold": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 

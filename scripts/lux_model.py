@@ -1,9 +1,11 @@
 """Block runs through the sign-off's header and netlist, and the real-number model of lux_adc in Icarus."""
 
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("model/lux_adc_model.sv", "rtl/lux_sar.sv", "model/model_tb.sv")
@@ -57,14 +59,25 @@ def kit_cell_library():
     return Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def missing_kit_cells(deck_text, netlist_text):
-    """Kit cells that a deck or the project files that it includes name, and the netlist does not define."""
+PROJECT_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def missing_kit_cells(deck_text, netlist_text, root=ROOT):
+    """Kit cells that a deck or the project files that it includes, at any depth, name and the netlist lacks."""
     texts = [deck_text]
-    for match in re.finditer(r"^\.include\s+\$ROOT/(\S+)", deck_text, re.IGNORECASE | re.MULTILINE):
+    pending = PROJECT_INCLUDE.findall(deck_text)
+    seen = set()
+    while pending:
+        name = pending.pop(0)
+        if name in seen:
+            continue
+        seen.add(name)
         try:
-            texts.append((ROOT / match.group(1)).read_text(encoding="utf-8"))
+            text = (Path(root) / name).read_text(encoding="utf-8")
         except (OSError, UnicodeDecodeError) as error:
-            raise RunError(f"cannot read {match.group(1)}: {error}") from error
+            raise RunError(f"cannot read {name}: {error}") from error
+        texts.append(text)
+        pending += PROJECT_INCLUDE.findall(text)
     named = {name.lower() for text in texts for name in KIT_CELL.findall(text)}
     defined = {name.lower() for name in SUBCKT.findall(netlist_text)}
     return sorted(named - defined)
@@ -137,11 +150,41 @@ def single(figures, name, source, count=1):
 
 
 # model parameters
-def model_parameters(caps, attenuation, offset_v, droop_v_per_s):
+class DroopPoint(NamedTuple):
+    """One end of the leakage run: the gate's level against the dummy (V) and the input-referred rate (V/s)."""
+    gate_v: float
+    rate_v_per_s: float
+
+
+# A single rate is drawn as a flat line, and any two gate levels carry it.
+FLAT_DROOP_GATES_V = (-0.27, 0.27)
+
+# Two gate levels closer than this cannot set a slope.
+MIN_GATE_SPAN_V = 0.01
+
+
+def droop_points(droop):
+    """The leakage run's two ends, from two DroopPoints or from one rate for every gate level."""
+    if isinstance(droop, (int, float)):
+        return [DroopPoint(gate, float(droop)) for gate in FLAT_DROOP_GATES_V]
+    points = [DroopPoint(*point) for point in droop]
+    if len(points) != 2:
+        raise RunError(f"the droop needs two ends, not {len(points)}")
+    values = [value for point in points for value in point]
+    if not all(math.isfinite(value) for value in values):
+        raise RunError(f"the droop's ends {points} are not all finite")
+    if abs(points[1].gate_v - points[0].gate_v) < MIN_GATE_SPAN_V:
+        raise RunError(f"the droop's gate levels {points[0].gate_v} and {points[1].gate_v} V are too close "
+                       "to set a slope")
+    return points
+
+
+def model_parameters(caps, attenuation, offset_v, droop):
     """Parameters of lux_adc_model from the core's couplings and the comparator's trip-point figures.
 
     caps holds the effective couplings (active gate less dummy) in F: c_in, c_half and bits[8].
-    attenuation is the active gate's step over the input plate's, offset and droop are input-referred.
+    attenuation is the active gate's step over the input plate's, and the offset is input-referred.
+    droop is one input-referred rate in V/s, or the leakage run's two DroopPoints.
     """
     if not 0.05 < attenuation < 1:
         raise RunError(f"attenuation {attenuation} is not between 0.05 and 1")
@@ -150,12 +193,16 @@ def model_parameters(caps, attenuation, offset_v, droop_v_per_s):
     values = [caps["c_in"], caps["c_half"]] + list(caps["bits"])
     if min(values) <= 0:
         raise RunError("every capacitance of the model must be positive")
+    low, high = droop_points(droop)
     parameters = {
         "C_IN": caps["c_in"],
         "C_HALF": caps["c_half"],
         "C_TOTAL": caps["c_in_gate"] / attenuation,
         "OFFSET": offset_v * attenuation,
-        "DROOP": droop_v_per_s * attenuation,
+        "DROOP_LOW": low.rate_v_per_s * attenuation,
+        "DROOP_HIGH": high.rate_v_per_s * attenuation,
+        "GATE_LOW": low.gate_v,
+        "GATE_HIGH": high.gate_v,
         "VREF": VREF,
     }
     for k, value in enumerate(caps["bits"]):
@@ -204,3 +251,57 @@ def model_ramp(binary, start, step, count):
     if len(points) != count:
         raise RunError(f"the model's ramp gave {len(points)} codes, not {count}")
     return points
+
+
+# average power of single conversions
+CLOCK_PERIOD_S = 100e-6
+
+# A START seen at one rising edge wakes the front end at the next, and EOC rises ten periods later, so
+# single conversions can follow each other every eleven periods at most.
+SINGLE_CONVERSION_S = 11 * CLOCK_PERIOD_S
+
+ENERGY_UNITS = {"j": 1.0, "mj": 1e-3, "uj": 1e-6, "nj": 1e-9, "pj": 1e-12}
+POWER_UNITS = {"w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12}
+
+
+def figure_in_units(figures, name, units):
+    """One figure, printed once, in the SI unit that its name's suffix (energy_nj, poff_nw) scales from."""
+    suffix = name.rsplit("_", 1)[-1].lower()
+    if "_" not in name or suffix not in units:
+        raise RunError(f"the figure {name} names no unit of {', '.join(units)}")
+    values = figures.get(name)
+    if values is None:
+        raise RunError(f"the single bench gave no {name}")
+    if isinstance(values, (int, float)):
+        values = [values]
+    if len(values) != 1:
+        raise RunError(f"the single bench printed {name} {len(values)} times, not once")
+    value = float(values[0])
+    if not math.isfinite(value) or value < 0:
+        raise RunError(f"{name} = {values[0]} is not a finite, non-negative value")
+    return value * units[suffix]
+
+
+def single_bench(figures, energy="energy_nj", off_power="poff_nw"):
+    """Energy of one conversion (J) and power-down power (W) from the single bench's figures.
+
+    figures is the bench's printed text, or a mapping from each figure's name to its value or to the list
+    of values printed (as parse_figures gives it). energy and off_power name the two figures.
+    """
+    if isinstance(figures, str):
+        figures = parse_figures(figures)
+    return figure_in_units(figures, energy, ENERGY_UNITS), figure_in_units(figures, off_power, POWER_UNITS)
+
+
+def average_power(rate, energy, off_power, conversion_s=SINGLE_CONVERSION_S):
+    """Average power (W) at rate single conversions a second (S/s), each taking energy (J) on top of the
+    power-down power off_power (W), while the time between conversions exceeds conversion_s (s)."""
+    for name, value in (("rate", rate), ("energy", energy), ("power-down power", off_power),
+                        ("conversion time", conversion_s)):
+        if not math.isfinite(value) or value < 0:
+            raise RunError(f"the {name} {value} is not a finite, non-negative value")
+    if rate * conversion_s >= 1:
+        raise RunError(f"at {rate:g} S/s a conversion would start every {1 / rate:.4g} s, but each takes "
+                       f"{conversion_s:.4g} s, so the rate must stay under {1 / conversion_s:.4g} S/s "
+                       "(hold START high for back-to-back conversions)")
+    return off_power + energy * rate

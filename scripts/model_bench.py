@@ -20,6 +20,15 @@ def transistor_codes(figures):
     return [int(code) for code in codes], volts
 
 
+def droop_points(figures):
+    """The leakage run's two ends, input at 0 V then 1.2 V: the gates' difference and the input-referred rate."""
+    spreads = lux_model.single(figures, "fg_spread_mv", "the leakage run", 2)
+    droops = lux_model.single(figures, "droop_mv", "the leakage run", 2)
+    points = [lux_model.DroopPoint(spread * 1e-3, droop * 1e-3 / DROOP_WINDOW_S)
+              for spread, droop in zip(spreads, droops)]
+    return lux_model.droop_points(points)
+
+
 def agreement(model_codes, transistor):
     if len(model_codes) != len(transistor):
         raise RunError("the model and the transistors converted different counts of voltages")
@@ -58,11 +67,10 @@ def main():
             offset_mv = lux_model.single(offset, "offset_mv", "the trip-point run")
             attenuation = lux_model.single(offset, "attenuation", "the trip-point run")
 
-            # droop over 1 ms at both ends of the input range, averaged
+            # droop over 1 ms at both ends of the input range, with the gate's level at each
             droop = lux_model.parse_figures(lux_model.run_ngspice(
                 lux_model.compose_deck(lux_model.ROOT / "benches/droop.sp", header, netlist), folder, "droop"))
-            droop_mv = lux_model.single(droop, "droop_mv", "the leakage run", 2)
-            droop_rate = sum(droop_mv) / len(droop_mv) * 1e-3 / DROOP_WINDOW_S
+            droop_ends = droop_points(droop)
 
             couplings = core_ratios.core_couplings(netlist)
         except BaseException:
@@ -74,7 +82,7 @@ def main():
         transistor, volts = transistor_codes(lux_model.parse_figures(text))
 
         # model at the same corner
-        parameters = lux_model.model_parameters(couplings, attenuation, offset_mv * 1e-3, droop_rate)
+        parameters = lux_model.model_parameters(couplings, attenuation, offset_mv * 1e-3, droop_ends)
         binary = lux_model.compile_model(parameters, folder)
         model_codes = lux_model.model_pair(binary, volts[0], volts[1])
         differences = agreement(model_codes, transistor)
@@ -84,7 +92,9 @@ def main():
 
     print(f"model_offset_mv = {offset_mv:.4f}")
     print(f"model_attenuation = {attenuation:.5f}")
-    print(f"model_droop_mv_per_ms = {droop_rate:.5f}")
+    for end, point in zip(("low", "high"), droop_ends):
+        print(f"model_droop_gate_{end}_mv = {point.gate_v * 1e3:.2f}")
+        print(f"model_droop_{end}_mv_per_ms = {point.rate_v_per_s:.5f}")
     for vin, measured, model, difference in zip(volts, transistor, model_codes, differences):
         print(f"vin_v = {vin:.3f}")
         print(f"transistor_code = {measured}")

@@ -1,9 +1,11 @@
 * lux_adc: 8-bit floating-gate SAR converter, the analog front end and the SAR logic
-.subckt lux_adc VDD VSS VREF IBIAS IN CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 EOC
+.subckt lux_adc VDD VSS VREF IBIAS IN CLK RST_N EN START D0 D1 D2 D3 D4 D5 D6 D7 EOC
 
-xfront VDD VDD VSS VREF IBIAS IN CLK rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7
-+ cmp lux_frontend
-xsar CLK RST_N cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7
-+ D0 D1 D2 D3 D4 D5 D6 D7 EOC VDD VSS lux_sar
+* The logic powers the front end down between requested conversions and while EN is low, and holds the
+* latch's clock high there, which keeps it in reset.
+xfront VDD VDD VSS VREF IBIAS bias_en IN latch_clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5
++ dacn6 dacn7 cmp lux_frontend
+xsar CLK RST_N EN START cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 bias_en
++ latch_clk D0 D1 D2 D3 D4 D5 D6 D7 EOC VDD VSS lux_sar
 
 .ends lux_adc

@@ -1,12 +1,12 @@
 * lux_frontend: the analog blocks of lux_adc and the estimated wires between them and to the logic
 * VDDA feeds the preamplifier alone, so that a testbench can read its tail current; lux_adc ties it to VDD.
-.subckt lux_frontend VDD VDDA VSS VREF IBIAS IN CLK RST_FG SAMPLE HALFN DACN0 DACN1 DACN2 DACN3 DACN4 DACN5
+.subckt lux_frontend VDD VDDA VSS VREF IBIAS EN IN CLK RST_FG SAMPLE HALFN DACN0 DACN1 DACN2 DACN3 DACN4 DACN5
 + DACN6 DACN7 CMP
 
 * blocks
 xcore pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 RST_FG vr da dd tail VSS lux_fgcore
 xpreamp da dd tail vbn vbp VDDA VSS lux_preamp
-xbias IBIAS vbn vbp vr VDD VSS lux_bias
+xbias EN IBIAS vbn vbp vr VDD VSS lux_bias
 xlatch dd da CLK CMP cmpb VDD VSS lux_latch
 xplate SAMPLE HALFN DACN0 DACN1 DACN2 DACN3 DACN4 DACN5 DACN6 DACN7 IN pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
 + VREF VDD VSS lux_plate
@@ -34,6 +34,8 @@ cwire_tail tail VSS 5f
 cwire_vbn vbn VSS 10f
 cwire_vbp vbp VSS 10f
 cwire_cmp CMP VSS 10f
+cwire_en EN VSS 10f
+cwire_clk CLK VSS 10f
 cwire_sample SAMPLE VSS 10f
 cwire_halfn HALFN VSS 10f
 cwire_dacn0 DACN0 VSS 10f

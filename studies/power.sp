@@ -2,9 +2,9 @@ power: lux_adc's power by block over the second of two conversions, 0.690 then 0
 * The front end and the logic are wired here as lux_adc wires them, with a 0 V ammeter on each supply.
 .include $ROOT/spice/lux_frontend.spice
 
-xfront vdd_frontend vdd_preamp 0 vref ibias in clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5
-+ dacn6 dacn7 cmp lux_frontend
-xsar clk rst_n cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7
+xfront vdd_frontend vdd_preamp 0 vref ibias bias_en in latch_clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3
++ dacn4 dacn5 dacn6 dacn7 cmp lux_frontend
+xsar clk rst_n vdd vdd cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 bias_en latch_clk
 + d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd_logic 0 lux_sar
 
 * supplies, bias and ammeters

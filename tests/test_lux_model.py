@@ -62,7 +62,9 @@ def test_parameters_from_block_figures():
     parameters = lux_model.model_parameters(IDEAL, 0.5, 2e-3, 1e-3)
     assert parameters["C_TOTAL"] == pytest.approx(2 * 256 * IDEAL_UNIT)
     assert parameters["OFFSET"] == pytest.approx(1e-3)
-    assert parameters["DROOP"] == pytest.approx(0.5e-3)
+    assert parameters["DROOP_LOW"] == pytest.approx(0.5e-3)
+    assert parameters["DROOP_HIGH"] == pytest.approx(0.5e-3)
+    assert parameters["GATE_LOW"] != parameters["GATE_HIGH"]
     assert parameters["C_BIT7"] == pytest.approx(128 * IDEAL_UNIT)
     assert parameters["C_BIT0"] == pytest.approx(IDEAL_UNIT)
 
@@ -288,3 +290,135 @@ def test_rising_droop_reads_low(tmp_path):
     low, high = lux_model.model_pair(binary, 0.370, 0.850)
     assert 73 <= low <= 78
     assert 175 <= high <= 180
+
+
+# droop that follows the gate
+def test_droop_ends_scale_to_the_gate():
+    ends = [lux_model.DroopPoint(0.271, -0.064), lux_model.DroopPoint(-0.268, 0.065)]
+    parameters = lux_model.model_parameters(IDEAL, 0.5, 0.0, ends)
+    assert parameters["DROOP_LOW"] == pytest.approx(-0.032)
+    assert parameters["DROOP_HIGH"] == pytest.approx(0.0325)
+    assert parameters["GATE_LOW"] == pytest.approx(0.271)
+    assert parameters["GATE_HIGH"] == pytest.approx(-0.268)
+
+
+@pytest.mark.parametrize("ends", [
+    [(0.27, 1e-3), (0.275, -1e-3)],
+    [(0.27, 1e-3)],
+    [(0.27, 1e-3), (-0.27, 1e-3), (0.0, 0.0)],
+    [(0.27, math.nan), (-0.27, 1e-3)],
+])
+def test_droop_ends_that_set_no_line_fail(ends):
+    with pytest.raises(RunError):
+        lux_model.model_parameters(IDEAL, 0.5, 0.0, ends)
+
+
+def test_leakage_run_figures_in_print_order():
+    figures = {"attenuation": [0.48, 0.48], "fg_spread_mv": [271.0, -268.0], "droop_mv": [-0.064, 0.065]}
+    low, high = model_bench.droop_points(figures)
+    assert low.gate_v == pytest.approx(0.271) and low.rate_v_per_s == pytest.approx(-0.064)
+    assert high.gate_v == pytest.approx(-0.268) and high.rate_v_per_s == pytest.approx(0.065)
+
+
+@pytest.mark.parametrize("figures", [
+    {"fg_spread_mv": [271.0], "droop_mv": [-0.064, 0.065]},
+    {"fg_spread_mv": [271.0, -268.0], "droop_mv": [-0.064]},
+    {"droop_mv": [-0.064, 0.065]},
+    {"fg_spread_mv": [271.0, 271.0], "droop_mv": [-0.064, 0.065]},
+])
+def test_leakage_run_that_cannot_be_read_fails(figures):
+    with pytest.raises(RunError):
+        model_bench.droop_points(figures)
+
+
+def reference_code(vin, parameters, half_period=50e-6):
+    """The search with the droop stepped as the model steps it, one half period at a time from the sampling
+    instant, each step at the rate of the gate level that it began with."""
+    total = parameters["C_TOTAL"]
+    sampled = parameters["C_IN"] * vin + parameters["C_HALF"] * lux_model.VREF
+
+    def rate(gate):
+        slope = (parameters["DROOP_HIGH"] - parameters["DROOP_LOW"]) / (parameters["GATE_HIGH"]
+                                                                       - parameters["GATE_LOW"])
+        return parameters["DROOP_LOW"] + slope * (gate - parameters["GATE_LOW"])
+
+    drooped = rate(0.0) * half_period
+    code = 0
+    for bit in range(7, -1, -1):
+        trial = code | 1 << bit
+        charge = lux_model.VREF * sum(parameters[f"C_BIT{k}"] for k in range(8) if trial >> k & 1)
+        drooped += rate((charge - sampled) / total + drooped) * half_period
+        gate = (charge - sampled) / total + drooped
+        if gate <= parameters["OFFSET"]:
+            code = trial
+        drooped += rate(gate) * half_period
+    return code
+
+
+# The gate sits about 0.11 V above VR after the MSB trial at 0.370 V and 0.12 V below it at 0.850 V.
+SLOPED = [lux_model.DroopPoint(-0.27, -40 * LSB / 1e-3), lux_model.DroopPoint(0.27, 40 * LSB / 1e-3)]
+OFFSET_LINE = [lux_model.DroopPoint(-0.27, 40 * LSB / 1e-3), lux_model.DroopPoint(0.27, 0.0)]
+
+
+@pytest.mark.parametrize("ends", [SLOPED, SLOPED[::-1], OFFSET_LINE])
+def test_droop_follows_the_gate_level(tmp_path, ends):
+    parameters = lux_model.model_parameters(IDEAL, 0.49, 0.0, ends)
+    binary = lux_model.compile_model(parameters, tmp_path)
+    expected = [reference_code(vin, parameters) for vin in (0.370, 0.850)]
+    assert lux_model.model_pair(binary, 0.370, 0.850) == expected
+
+    # a flat droop at the line's mean reads otherwise, so the gate's level is what moved the codes
+    mean = (ends[0].rate_v_per_s + ends[1].rate_v_per_s) / 2
+    flat = lux_model.model_parameters(IDEAL, 0.49, 0.0, mean)
+    assert [reference_code(vin, flat) for vin in (0.370, 0.850)] != expected
+
+
+def test_reference_search_without_droop_rounds():
+    parameters = lux_model.model_parameters(IDEAL, 0.49, 0.0, 0.0)
+    assert [reference_code(vin, parameters) for vin in (0.370, 0.850)] == [79, 181]
+
+
+# average power of single conversions
+def test_average_power_known_answer():
+    assert lux_model.average_power(10, 1.7e-9, 5e-9) == pytest.approx(22e-9)
+    assert lux_model.average_power(0, 1.7e-9, 5e-9) == pytest.approx(5e-9)
+    assert lux_model.average_power(900, 2e-9, 0.0) == pytest.approx(1.8e-6)
+
+
+@pytest.mark.parametrize("rate", [1000, 1 / lux_model.SINGLE_CONVERSION_S, 5000])
+def test_rate_past_the_conversion_time_fails(rate):
+    with pytest.raises(RunError, match="must stay under 909.1 S/s"):
+        lux_model.average_power(rate, 1.7e-9, 5e-9)
+
+
+@pytest.mark.parametrize("arguments", [(-1, 1.7e-9, 5e-9), (10, -1e-9, 5e-9), (10, 1.7e-9, math.inf),
+                                       (10, math.nan, 5e-9)])
+def test_average_power_of_bad_values_fails(arguments):
+    with pytest.raises(RunError):
+        lux_model.average_power(*arguments)
+
+
+def test_single_bench_figures_in_si_units():
+    text = "code = 62\nerror_lsb = 0.13\nenergy_nj = 1.70\npoff_nw = 4.2\npower_10sps_nw = 21.2\n"
+    energy, off_power = lux_model.single_bench(text)
+    assert energy == pytest.approx(1.7e-9)
+    assert off_power == pytest.approx(4.2e-9)
+    assert lux_model.single_bench({"energy_uj": 0.0017, "poff_pw": 4200}, "energy_uj", "poff_pw") == \
+        pytest.approx((1.7e-9, 4.2e-9))
+
+
+@pytest.mark.parametrize("text", [
+    "poff_nw = 4.2\n",
+    "energy_nj = 1.70\n",
+    "energy_nj = 1.70\nenergy_nj = 1.70\npoff_nw = 4.2\n",
+    "energy_nj = 1.7.0\npoff_nw = 4.2\n",
+    "energy_nj = -1.70\npoff_nw = 4.2\n",
+])
+def test_single_bench_that_cannot_be_read_fails(text):
+    with pytest.raises(RunError):
+        lux_model.single_bench(text)
+
+
+def test_single_bench_figure_without_unit_fails():
+    with pytest.raises(RunError, match="names no unit"):
+        lux_model.single_bench({"energy": 1.7, "poff_nw": 4.2}, "energy", "poff_nw")

@@ -15,10 +15,10 @@ spec = importlib.util.spec_from_file_location("sar_netlist", SCRIPT)
 sar_netlist = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sar_netlist)
 
-GATES = (CASES / "gates.v").read_text()
+GATES = (CASES / "gates_modes.v").read_text()
 KIT = (CASES / "kit.spice").read_text()
-PORT_LINE = (".subckt lux_sar CLK RST_N CMP RST_FG SAMPLE HALFN DACN0 DACN1 DACN2 DACN3 DACN4 DACN5 "
-             "DACN6 DACN7 D0 D1 D2 D3 D4 D5 D6 D7 EOC VDD VSS")
+PORT_LINE = (".subckt lux_sar CLK RST_N EN START CMP RST_FG SAMPLE HALFN DACN0 DACN1 DACN2 DACN3 DACN4 "
+             "DACN5 DACN6 DACN7 BIAS_EN LATCH_CLK D0 D1 D2 D3 D4 D5 D6 D7 EOC VDD VSS")
 
 
 def build(gates=GATES, kit=KIT):
@@ -99,7 +99,7 @@ def test_rails_and_unused_ports_get_no_load():
 
 def test_command_line_writes_output(tmp_path):
     output = tmp_path / "out.spice"
-    result = run(CASES / "gates.v", CASES / "kit.spice", output)
+    result = run(CASES / "gates_modes.v", CASES / "kit.spice", output)
     assert result.returncode == 0, result.stderr
     assert PORT_LINE in output.read_text().splitlines()
 
@@ -147,7 +147,7 @@ def test_swapped_kit_order_changes_output():
 
 @pytest.mark.parametrize("missing", ["verilog", "kit"])
 def test_missing_input_file_fails(tmp_path, missing):
-    paths = {"verilog": CASES / "gates.v", "kit": CASES / "kit.spice"}
+    paths = {"verilog": CASES / "gates_modes.v", "kit": CASES / "kit.spice"}
     paths[missing] = tmp_path / "absent"
     output = tmp_path / "out.spice"
     result = run(paths["verilog"], paths["kit"], output)

@@ -1,0 +1,34 @@
+* lux_adc's surroundings in the mode benches: supplies, a host's bias mirror, clock, reset and registers
+* Each deck wires the IP to vdd, vref and ibias, and drives en_source and start_source.
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 100
+
+* bias current from the host's PMOS mirror, on supplies of its own
+* In power-down IBIAS's path opens, and the mirror's output then rises to its supply and stops, as a
+* host's source would. An ideal source there would drive the pin to some 100 V.
+vhostref hostref 0 {vdd}
+ireference reference 0 100n
+xhostdiode reference reference hostref hostref sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vhostbias hostbias 0 {vdd}
+xhostmirror ibias reference hostbias hostbias sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cibias ibias 0 1p
+
+* clock, reset, EN and START
+* CLK rises at 2 us and every 100 us after, and RST_N is released at 1 us, so the first sequencer edge
+* after the reset comes at 202 us.
+vclk clk_source 0 pulse(0 {vdd} 2u 5n 5n 49.995u 100u)
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd})
+rrst rst_source rst_n 1k
+ren en_source en 1k
+rstart start_source start 1k
+
+* the host's registers and the step control
+.param first_edge = 2u
+.include $ROOT/benches/host.inc
+
+.csparam vsupply={vdd}
+.csparam vreference={vref}
