@@ -112,7 +112,7 @@ ramp: all layout
 # the datasheet's curves, from the last sign-off run of lux_adc (make check) and the recorded runs
 datasheet: ramp
 	$(PYTHON) scripts/datasheet_plots.py --values build/signoff/lux_adc/spec/values.csv --ramp build/model/ramp_tt.csv \
-	  --offset-runs build/signoff/lux_adc --power doc/power_tt.txt
+	  --offset-runs build/signoff/lux_adc --power doc/power_tt.txt --single doc/single_tt.txt
 
 clean:
 	rm -rf build

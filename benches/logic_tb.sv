@@ -5,6 +5,7 @@ module logic_tb;
 
     localparam time PERIOD = 100_000;
     localparam time HALF = PERIOD / 2;
+    localparam time QUARTER = PERIOD / 4;
     localparam time SETTLE = 1;
     localparam real VREF = 1.2;
     localparam real LSB = VREF / 256.0;
@@ -15,14 +16,32 @@ module logic_tb;
     localparam int FIRST_EOC_EDGE = 12;
     localparam int CONVERSION_PERIODS = 10;
 
+    // A request seen at one rising edge wakes the front end at the next, and EOC rises ten periods later.
+    localparam int REQUEST_TO_EOC = 11;
+    localparam int NEVER = 32'h7fff_ffff;
+
     // conversions after the sweep, the first cut by a reset
     localparam int CUT_CODE = 200;
     localparam int AFTER_RESET_CODE = 37;
     localparam int LAST_CODE = 90;
-    localparam int CONVERSIONS = 3 * 256 + 3;
+
+    // power-down and single conversions
+    localparam int TRAIN_END_CODE = 143;
+    localparam int BEFORE_EN_CUT_CODE = 210;
+    localparam int EN_CUT_CODE = 121;
+    localparam int SINGLE_CUT_CODE = 77;
+    int single_codes[4] = '{156, 3, 255, 0};
+    int held_codes[4] = '{99, 254, 64, 170};
+    int en_back_codes[3] = '{117, 42, 18};
+    int after_cut_codes[2] = '{201, 86};
+
+    localparam int CONVERSIONS = 3 * 256 + 3 + 1 + 4 + 4 + 1 + 3 + 2;
+    localparam int IDLE_PERIODS = 300;
 
     logic clk = 1'b0;
     logic rst_n;
+    logic en = 1'b1;
+    logic start = 1'b1;
     real  vin = 0.0;
     real  vref = VREF;
     logic [7:0] d;
@@ -30,13 +49,14 @@ module logic_tb;
 
     int failures = 0;
 
-    // ideal array, unit 20 fF
+    // ideal array, unit 20 fF, and no droop
     lux_adc_model #(
         .C_IN(256.0 * UNIT), .C_HALF(0.5 * UNIT),
         .C_BIT0(1.0 * UNIT), .C_BIT1(2.0 * UNIT), .C_BIT2(4.0 * UNIT), .C_BIT3(8.0 * UNIT),
         .C_BIT4(16.0 * UNIT), .C_BIT5(32.0 * UNIT), .C_BIT6(64.0 * UNIT), .C_BIT7(128.0 * UNIT),
-        .C_TOTAL(512.5 * UNIT), .OFFSET(0.0), .DROOP(0.0)
-    ) model (.vin, .vref, .clk, .rst_n, .d, .eoc);
+        .C_TOTAL(512.5 * UNIT), .OFFSET(0.0),
+        .DROOP_LOW(0.0), .DROOP_HIGH(0.0), .GATE_LOW(-0.27), .GATE_HIGH(0.27)
+    ) model (.vin, .vref, .clk, .rst_n, .en, .start, .d, .eoc);
 
     always #HALF clk = ~clk;
 
@@ -46,20 +66,29 @@ module logic_tb;
     endtask
 
     // EOC and D timing
-    // Each rising edge is probed just after its update. EOC must be high in the period that starts on the
-    // twelfth rising edge after a release and every tenth after it, and D may change only where EOC rises.
+    // Each rising edge is probed just after its update. EOC must be high exactly on the edges of the
+    // present train, every tenth from its first up to its last. A release starts one at the twelfth rising
+    // edge, and the requests below set their own. D may change only where EOC rises.
     int   edges = 0;
+    int   train_first = FIRST_EOC_EDGE;
+    int   train_last = NEVER;
+    int   eoc_count = 0;
     logic want_eoc;
     logic eoc_before = 1'b0;
     logic [7:0] d_before = 8'd0;
 
-    always @(negedge rst_n) edges = 0;
+    always @(negedge rst_n) begin
+        edges = 0;
+        train_first = FIRST_EOC_EDGE;
+        train_last = NEVER;
+    end
 
     always @(posedge clk) begin
         if (rst_n === 1'b1) edges++;
         #SETTLE;
         if (rst_n === 1'b1) begin
-            want_eoc = edges >= FIRST_EOC_EDGE && (edges - FIRST_EOC_EDGE) % CONVERSION_PERIODS == 0;
+            want_eoc = edges >= train_first && edges <= train_last
+                       && (edges - train_first) % CONVERSION_PERIODS == 0;
             if (eoc !== want_eoc)
                 fail($sformatf("EOC is %b on rising edge %0d after the release, want %b",
                                eoc, edges, want_eoc));
@@ -70,6 +99,8 @@ module logic_tb;
         d_before = d;
     end
 
+    always @(posedge eoc) eoc_count++;
+
     // changes between the rising edges
     always @(eoc)
         if (rst_n === 1'b1 && $time % PERIOD != HALF)
@@ -79,14 +110,150 @@ module logic_tb;
         if (rst_n === 1'b1 && $time % PERIOD != HALF)
             fail($sformatf("D changed to %0d away from a rising edge", d));
 
-    // one conversion
+    // front end powered down
+    // While asleep is set, BIAS_EN must be low, LATCH_CLK high, every plate on VSS and both gates on VR.
+    // They are probed after each clock edge, and none of them may move in between.
+    logic asleep = 1'b0;
+
+    task automatic check_asleep(string where);
+        if (model.bias_en !== 1'b0 || model.latch_clk !== 1'b1)
+            fail($sformatf("BIAS_EN is %b and LATCH_CLK %b %s, want 0 and 1", model.bias_en, model.latch_clk,
+                           where));
+        if (model.dacn !== 8'hff || model.halfn !== 1'b1 || model.rst_fg !== 1'b1 || model.sample !== 1'b0)
+            fail($sformatf("DACN is %h, HALFN %b, RST_FG %b and SAMPLE %b %s, want ff, 1, 1 and 0",
+                           model.dacn, model.halfn, model.rst_fg, model.sample, where));
+    endtask
+
+    task automatic fall_asleep(string where);
+        asleep = 1'b1;
+        check_asleep(where);
+    endtask
+
+    always @(posedge clk) begin
+        #SETTLE;
+        if (asleep) check_asleep("on a rising edge in power-down");
+    end
+
+    always @(negedge clk) begin
+        #SETTLE;
+        if (asleep) check_asleep("on a falling edge in power-down");
+    end
+
+    always @(model.bias_en, model.latch_clk, model.dacn, model.halfn, model.rst_fg, model.sample)
+        if (asleep) fail("the front end moved in power-down");
+
+    // waits
+    // A missing EOC fails here, so that the bench goes on to its other cases.
+    task automatic await_eoc(string name, int periods, output logic seen);
+        seen = 1'b0;
+        fork
+            begin
+                @(posedge eoc);
+                seen = 1'b1;
+            end
+            #(periods * PERIOD);
+        join_any
+        disable fork;
+        if (!seen) fail($sformatf("no EOC for %s within %0d periods", name, periods));
+        #SETTLE;
+    endtask
+
+    task automatic idle(int periods, string where);
+        int eocs_before;
+        eocs_before = eoc_count;
+        #(periods * PERIOD);
+        if (eoc_count != eocs_before)
+            fail($sformatf("%0d EOC %s, want none", eoc_count - eocs_before, where));
+    endtask
+
+    // one conversion in a train
     // The input is set where the last EOC rose, long before the sampling edge of the conversion that
     // follows, and that conversion's result must stand on D as the next EOC rises.
     task automatic convert(real position_lsb, int code, string name);
+        logic seen;
         vin = position_lsb * LSB;
-        @(posedge eoc);
-        #SETTLE;
+        await_eoc(name, FIRST_EOC_EDGE + 1, seen);
+        if (seen && d !== 8'(code)) fail($sformatf("D is %0d for %s, want %0d", d, name, code));
+    endtask
+
+    // the train ends with the conversion that the last EOC started
+    task automatic end_train();
+        start = 1'b0;
+        train_last = edges + CONVERSION_PERIODS;
+    endtask
+
+    // requests
+    // START or EN rises a quarter period ahead of a rising edge, which is the first to see it, and the
+    // input is set with it. Unless held, START falls one period later, so no other rising edge sees it.
+    // The front end must sleep until the next rising edge.
+    int request_edge;
+    int start_latency = -1;
+    int en_latency = -1;
+
+    task automatic send_request(string input_name, logic hold, int code);
+        @(negedge clk);
+        #QUARTER;
+        vin = code * LSB;
+        if (input_name == "EN") en = 1'b1;
+        else                    start = 1'b1;
+        @(posedge clk);
+        #QUARTER;
+        request_edge = edges;
+        train_first = edges + REQUEST_TO_EOC;
+        train_last = hold ? NEVER : train_first;
+        @(negedge clk);
+        #QUARTER;
+        if (!hold) start = 1'b0;
+        asleep = 1'b0;
+    endtask
+
+    // The latency counts clock periods from the rising edge that first sees the request to the rising edge
+    // of EOC. START itself rose a quarter period earlier.
+    task automatic request(string input_name, logic hold, int code);
+        string name;
+        logic  seen;
+        int    eocs_before;
+        int    latency;
+        name = $sformatf("code %0d, requested by %s", code, input_name);
+        if (hold) name = {name, " held high"};
+        else      name = {name, " for one period"};
+        eocs_before = eoc_count;
+        send_request(input_name, hold, code);
+        await_eoc(name, REQUEST_TO_EOC + 1, seen);
+        if (!seen) return;
+
+        latency = edges - request_edge;
+        if (latency != REQUEST_TO_EOC)
+            fail($sformatf("EOC for %s rose %0d periods after the request, want %0d", name, latency,
+                           REQUEST_TO_EOC));
+        if (input_name == "EN") en_latency = latency > en_latency ? latency : en_latency;
+        else                    start_latency = latency > start_latency ? latency : start_latency;
         if (d !== 8'(code)) fail($sformatf("D is %0d for %s, want %0d", d, name, code));
+
+        if (!hold) begin
+            fall_asleep($sformatf("as EOC rises for %s", name));
+            idle(3, "after one START pulse");
+            if (eoc_count != eocs_before + 1)
+                fail($sformatf("%0d EOC for %s, want 1", eoc_count - eocs_before, name));
+        end
+    endtask
+
+    // EN low in a search
+    // EN falls in the low phase of the given period. The next rising edge sees it, the falling edge after
+    // it turns the bias off, and the rising edge after that stops the latch and the search. No EOC may
+    // follow, and D keeps the last result.
+    task automatic cut_by_en(int period, string name);
+        logic [7:0] held;
+        held = d;
+        repeat (period) @(posedge clk);
+        @(negedge clk);
+        #QUARTER;
+        en = 1'b0;
+        train_last = edges;
+        repeat (2) @(posedge clk);
+        #SETTLE fall_asleep($sformatf("after EN fell in period %0d of %s", period, name));
+        idle(CONVERSION_PERIODS + 2, $sformatf("after EN fell in %s", name));
+        if (d !== held) fail($sformatf("D is %0d after EN fell in %s, want %0d", d, name, held));
     endtask
 
     task automatic release_reset(time after_edge);
@@ -99,11 +266,17 @@ module logic_tb;
             fail($sformatf("D is %0d and EOC %b %s, want 0 and 0", d, eoc, where));
     endtask
 
+    task automatic report();
+        $display("failures = %0d", failures);
+        $display("start_to_eoc_periods = %0d", start_latency);
+        $display("en_to_eoc_periods = %0d", en_latency);
+    endtask
+
     // limit by simulated time
     initial begin
-        #((CONVERSIONS + 20) * CONVERSION_PERIODS * PERIOD);
+        #((CONVERSIONS + 20) * CONVERSION_PERIODS * PERIOD + IDLE_PERIODS * PERIOD);
         fail("the bench did not end");
-        $display("failures = %0d", failures);
+        report();
         $finish;
     end
 
@@ -113,7 +286,7 @@ module logic_tb;
         #10_000 check_reset("in reset");
         #29_000 rst_n = 1'b1;
 
-        // every code from power-up
+        // every code from power-up, EN and START high
         // Half an LSB from k is the threshold, so the inputs stop 1/64 LSB short of it on each side and
         // the code must still be k, also below zero and above full scale.
         for (int k = 0; k < 256; k++) begin
@@ -134,9 +307,67 @@ module logic_tb;
                 $sformatf("code %0d at 0 LSB, first after the reset", AFTER_RESET_CODE));
         convert(LAST_CODE, LAST_CODE, $sformatf("code %0d at 0 LSB", LAST_CODE));
 
+        // START low just after an EOC: the conversion under way finishes, and the front end sleeps
+        end_train();
+        convert(TRAIN_END_CODE, TRAIN_END_CODE, $sformatf("code %0d, last of the train", TRAIN_END_CODE));
+        fall_asleep("as the train's last EOC rises");
+        idle(5, "with START low");
+
+        // one conversion for each one-period START pulse
+        foreach (single_codes[i]) request("START", 1'b0, single_codes[i]);
+
+        // START held high from power-down: back-to-back conversions, then the train ends
+        request("START", 1'b1, held_codes[0]);
+        for (int i = 1; i < 3; i++)
+            convert(held_codes[i], held_codes[i], $sformatf("code %0d, START held high", held_codes[i]));
+        end_train();
+        convert(held_codes[3], held_codes[3],
+                $sformatf("code %0d, last with START held high", held_codes[3]));
+        fall_asleep("as the held train's last EOC rises");
+        idle(3, "after the held train");
+
+        // EN low in the middle of a search, with START held high throughout
+        request("START", 1'b1, BEFORE_EN_CUT_CODE);
+        vin = EN_CUT_CODE * LSB;
+        cut_by_en(5, "a search with START held high");
+
+        // EN back with START already high: whole conversions follow
+        request("EN", 1'b1, en_back_codes[0]);
+        convert(en_back_codes[1], en_back_codes[1],
+                $sformatf("code %0d, second after EN rose", en_back_codes[1]));
+        end_train();
+        convert(en_back_codes[2], en_back_codes[2],
+                $sformatf("code %0d, last after EN rose", en_back_codes[2]));
+        fall_asleep("as the last EOC after EN rose");
+        idle(3, "after the train that EN started");
+
+        // EN low in the middle of a single conversion, and EN back with START low wakes nothing
+        send_request("START", 1'b0, SINGLE_CUT_CODE);
+        @(posedge clk);
+        cut_by_en(4, "a single conversion");
+        @(negedge clk);
+        #QUARTER en = 1'b1;
+        idle(4, "after EN rose with START low");
+
+        // the next single conversion is whole
+        request("START", 1'b0, after_cut_codes[0]);
+
+        // a START pulse while EN is low wakes nothing
+        @(negedge clk);
+        #QUARTER en = 1'b0;
+        idle(3, "with EN low");
+        @(negedge clk);
+        #QUARTER start = 1'b1;
+        #PERIOD start = 1'b0;
+        idle(REQUEST_TO_EOC + 3, "after a START pulse with EN low");
+        @(negedge clk);
+        #QUARTER en = 1'b1;
+        idle(3, "after EN rose with START low");
+        request("START", 1'b0, after_cut_codes[1]);
+
         // the last EOC's fall
         #(PERIOD + HALF);
-        $display("failures = %0d", failures);
+        report();
         $finish;
     end
 

@@ -1,6 +1,6 @@
 lux_plate input plate settling across the range, switch overlap and plate drivers
 
-xplate sample halfn dacn_lower dacn_lower dacn_lower dacn_lower dacn_lower dacn_lower dacn_lower dacn7 in
+xplate sample halfn dacn_odd dacn_odd dacn_off dacn_odd dacn_off dacn_odd dacn6 dacn7 in
 + pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vref vdd 0 lux_plate
 
 * plate loads, the drawn core from its extraction
@@ -39,18 +39,32 @@ rsample sample_source sample 1k
 * reset switches, closed from the start and while the plate sits on IN, as in the converter
 * They open 10 us after the plate is read, so that the gates float whenever the DAC plates move. A gate
 * held through the switch would keep current flowing in every plate for microseconds after an edge.
-vrst rst_source 0 pwl(0 {vdd} 150u {vdd} 150.003u 0 800u 0 800.003u {vdd} 960u {vdd} 960.003u 0 1150u 0 r=150u)
+* The repeat starts where the switches are open, so that the waveform has no step where it wraps.
+vrst rst_source 0 pwl(0 {vdd} 150u {vdd} 150.003u 0 800u 0 800.003u {vdd} 960u {vdd} 960.003u 0 1800u 0
++ 1800.003u {vdd} 1960u {vdd} 1960.003u 0 r=960.003u)
 rrst rst_source rst 1k
 
-* the MSB trial at 200 us of each 1 ms, DACN7 low and HALFN high, then the other bits from 300 us
-* PB7 thus drives its plate against the rest of the gate's capacitance, its largest load in a conversion.
-* Every plate returns to its reset level as SAMPLE rises and the reset switches close, as in the converter.
-vdacn7 dacn7_source 0 pulse({vdd} 0 200u 3n 3n 600u 1m)
-rdacn7 dacn7_source dacn7 1k
+* DAC plates, the MSB trial at 200 us of each 1 ms with HALFN high, then the code from 300 us
+* Each conversion ends on the code of the level it sampled, as the SAR's would (0, 0, 0.3, 0.6, 0.9 and 1.1 V
+* give codes 0, 0, 64, 128, 192 and 235), so the gate is back near VR when every plate returns to its reset
+* level as SAMPLE rises. With every bit set on a low level, the gate fell 0.58 V at that edge and pulled IN
+* below VSS through C_IN, which stopped ngspice at ss_cold. PB7 stays high after the MSB trial of the fourth
+* conversion, which gives the drivers' settling.
 vhalfn halfn_source 0 pulse(0 {vdd} 200u 3n 3n 600u 1m)
 rhalfn halfn_source halfn 1k
-vdacn_lower dacn_lower_source 0 pulse({vdd} 0 300u 3n 3n 500u 1m)
-rdacn_lower dacn_lower_source dacn_lower 1k
+vdacn7 dacn7_source 0 pwl(0 {vdd} 0.2m {vdd} 0.200003m 0 0.3m 0 0.300003m {vdd} 1.2m {vdd} 1.200003m 0
++ 1.3m 0 1.300003m {vdd} 2.2m {vdd} 2.200003m 0 2.3m 0 2.300003m {vdd} 3.2m {vdd} 3.200003m 0 3.8m 0
++ 3.800003m {vdd} 4.2m {vdd} 4.200003m 0 4.8m 0 4.800003m {vdd} 5.2m {vdd} 5.200003m 0 5.8m 0 5.800003m {vdd})
+rdacn7 dacn7_source dacn7 1k
+vdacn6 dacn6_source 0 pwl(0 {vdd} 2.3m {vdd} 2.300003m 0 2.8m 0 2.800003m {vdd} 4.3m {vdd} 4.300003m 0
++ 4.8m 0 4.800003m {vdd} 5.3m {vdd} 5.300003m 0 5.8m 0 5.800003m {vdd})
+rdacn6 dacn6_source dacn6 1k
+* bits 5, 3, 1 and 0, set only in code 235
+vdacn_odd dacn_odd_source 0 pwl(0 {vdd} 5.3m {vdd} 5.300003m 0 5.8m 0 5.800003m {vdd})
+rdacn_odd dacn_odd_source dacn_odd 1k
+* bits 4 and 2, clear in every code
+vdacn_off dacn_off_source 0 {vdd}
+rdacn_off dacn_off_source dacn_off 1k
 
 * tight tolerance, since the error is read in tens of microvolts
 .option reltol=1e-5
@@ -62,6 +76,13 @@ rdacn_lower dacn_lower_source dacn_lower 1k
 .control
 set num_threads=1
 tran 100n 6m
+
+* A transient that stops early still leaves vectors to measure, and the overlap would then read 0.
+let t_end = time[length(time)-1]
+if t_end lt 5.999m
+  echo "plate: the transient stopped at $&t_end s"
+  quit 1
+end
 
 * plate error 150 us after SAMPLE rises
 let plate_offset = v(pin) - v(source)
@@ -117,9 +138,9 @@ end
 let settle_ns = (settle - 3.2m)*1e9
 echo "driver_settle_ns = $&settle_ns"
 
-* static current from VREF with the plates high, then low
-meas tran plates_high avg i(vref) from=3.4m to=3.59m
-meas tran plates_low avg i(vref) from=3.85m to=3.94m
+* static current from VREF with code 235 on the plates, then with every plate at its reset level
+meas tran plates_high avg i(vref) from=5.4m to=5.59m
+meas tran plates_low avg i(vref) from=5.85m to=5.94m
 let static_na = abs(plates_high)*1e9
 if abs(plates_low)*1e9 gt static_na
   let static_na = abs(plates_low)*1e9

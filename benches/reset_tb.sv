@@ -88,6 +88,59 @@ module reset_tb;
         repeat (2) @(posedge clk);
         #20_000 rst_n = 1'b1;
         repeat (3 + 3 * 10) @(posedge clk);
+
+        // START low: the conversion under way finishes and the front end sleeps
+        #75_000 start = 1'b0;
+        repeat (15) @(posedge clk);
+
+        // two single conversions, each START pulse one period long
+        repeat (2) begin
+            #75_000 start = 1'b1;
+            #PERIOD start = 1'b0;
+            repeat (14) @(posedge clk);
+        end
+
+        // START held high from power-down, and EN low in the middle of the second search
+        #75_000 start = 1'b1;
+        repeat (2 + 10 + 5) @(posedge clk);
+        #75_000 en = 1'b0;
+        repeat (6) @(posedge clk);
+
+        // EN back with START high for two conversions, then EN low between conversions with START low
+        #75_000 en = 1'b1;
+        repeat (2 + 2 * 10) @(posedge clk);
+        #75_000 start = 1'b0;
+        repeat (12) @(posedge clk);
+        #75_000 en = 1'b0;
+        repeat (3) @(posedge clk);
+
+        // a START pulse with EN low, and EN back with START low
+        #75_000 start = 1'b1;
+        #PERIOD start = 1'b0;
+        repeat (4) @(posedge clk);
+        #75_000 en = 1'b1;
+        repeat (4) @(posedge clk);
+
+        // a reset with EN low and a release into power-down, then EN back with START high
+        #75_000 {en, start} = 2'b01;
+        repeat (2) @(posedge clk);
+        #75_000 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #75_000 rst_n = 1'b1;
+        repeat (5) @(posedge clk);
+        #75_000 en = 1'b1;
+        repeat (2 + 10 + 3) @(posedge clk);
+
+        // a reset with START low, whose period 0 goes to sleep, and one single conversion
+        #75_000 start = 1'b0;
+        repeat (2) @(posedge clk);
+        #75_000 rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        #75_000 rst_n = 1'b1;
+        repeat (6) @(posedge clk);
+        #75_000 start = 1'b1;
+        #PERIOD start = 1'b0;
+        repeat (14) @(posedge clk);
         #HALF;
 
         if (unknown_outputs > REPORTED)

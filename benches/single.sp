@@ -1,7 +1,8 @@
 single: one conversion on request, from power-down and back to it
-* EN is low until 160 us, so the operating point is the settled power-down and the power-down current is
-* read before EN rises. The START pulse from 250 to 350 us is seen at the edge of 302 us, the front end
-* wakes at 402 us, and EOC at 1402 us returns it to power-down.
+* EN is low until 160 us, so the operating point is the settled power-down. The logic leaves its reset at
+* 152 us and stops its clock at 252 us, and the power-down power is read over the next whole period. The START
+* pulse from 250 to 350 us is seen at the edge of 302 us, the front end wakes at 402 us, and EOC at 1402 us
+* returns it to power-down.
 .include $ROOT/spice/lux_frontend.spice
 .include $ROOT/spice/lux_adc.spice
 .include $ROOT/benches/modes.inc
@@ -62,8 +63,9 @@ end
 let error = code - vinput / lsb
 
 * power drawn from VDD, VREF and the host's bias pin
-let power = -i(vadc) * vsupply - i(vref) * vreference - i(vhostbias) * v(ibias)
-meas tran poff avg power from=53u to=153u
+let power = i(vadc) * vsupply - i(vref) * vreference - i(vhostbias) * v(ibias)
+* The window holds the edges that see START, whose few femtojoules the conversion's energy counts too.
+meas tran poff avg power from=252.5u to=352.5u
 let tend = tdown + 10u
 meas tran energy integ power from=250u to=$&tend
 

@@ -206,3 +206,50 @@ switches had 0.04 ns of slack at ss with ideal clocks. Both flops use the fallin
 same-edge one. The flow's hold repair put a delay cell on that path, and routed it has 0.99 ns at ss and
 0.43 ns at ff. The flop's input is 0 while the counter is held in period 0, so the release cannot change it
 in any case.
+
+A START pulse lost at the clock gate
+------------------------------------
+
+The first cut of the sequencer's clock gate opened on the second stage of the START synchronizer. A START
+seen at one rising edge reached that stage at the next falling edge, the gate opened after it, and the
+sequencer's first edge came a period late, by which time a one-period START pulse had gone, so the wake edge
+saw no request and the logic went back to sleep. The gate now opens from the first stage, at the falling edge
+that sets the second, and the sequencer wakes on the rising edge after the one that saw START. The logic
+bench's single-pulse case covers it.
+
+VR too slow to return after a power-down
+----------------------------------------
+
+In the first cut VR was pulled to VSS in power-down. VR and the gates behind the reset switches hold about
+23 pF, and the 100 nA feed would need some 160 us to bring them back, longer than the reset phase after a
+wake, so the first conversion after EN rose would sample with the gates still rising. VR is now held at VDD
+in power-down (Xoffvr), and at the wake the replica pulls it down in strong inversion within a few tens of
+microseconds. The replica's path opens at its bottom (Xsink), so the pull-up draws nothing. The wake bench
+converts 0.910 V after 205 us of power-down (wake_error).
+
+A measure that finds nothing voided the power-down run
+------------------------------------------------------
+
+The powerdown bench measures EOC's first rise to show that no conversion ends once EN is low. In a right run
+that measure finds nothing, and a failed measure that other lines use voids the whole run, so the first run
+at tt gave no figures. The bench lists that measure (and the single bench its second EOC) as one that may
+fail, and each deck then tests the value itself and stops with a message if a conversion did end.
+
+Energy of the single conversion read negative
+---------------------------------------------
+
+The first single run at tt printed -1.40 nJ and -15 nW. The deck took the supply's power as minus the
+current of the ammeter in series with VDD, but in ngspice an ammeter's current is positive when it flows
+from VDD into the IP, and only a supply's own source reads negative. The power is now the
+ammeter's current times VDD, less the VREF source's current times VREF, less the host's mirror current times
+the pin's voltage.
+
+Power-down power read while the logic was still in reset
+--------------------------------------------------------
+
+The single bench then gave 15.0 nW of power-down power at tt, where the powerdown bench had given 6.6 nW.
+Its window, 53 to 153 us, lay before the reset synchronizer released the logic at 152 us. In reset the
+sequencer's clock gate is open and LATCH_CLK follows CLK, so the window held the clock's switching of the
+sequencer and the latch, which the sleeping IP never sees. The window now starts after the falling edge of
+252 us, where the idle logic has closed its clock gate, and spans one whole clock period, since the
+synchronizers' flip-flops still see every edge of CLK.

@@ -43,12 +43,9 @@ set_output_delay -clock clk -min 0 [get_ports {d[*] eoc}]
 
 # analog front end
 # The plate drivers and the reset switches must settle before the latch decides on the falling edge,
-# and we leave them 40 us of the 50.
-set front_end [get_ports {dacn[*] halfn sample rst_fg bias_en}]
+# and we leave them 40 us of the 50. LATCH_CLK is CLK held high by AWAKE while the front end sleeps.
+# AWAKE changes on a rising edge and must reach the port while CLK is still high, or the latch would see
+# a false edge, so LATCH_CLK takes the same budget as a data output.
+set front_end [get_ports {dacn[*] halfn sample rst_fg bias_en latch_clk}]
 set_output_delay -clock clk -clock_fall -max 40000 $front_end
 set_output_delay -clock clk -clock_fall -min 0 $front_end
-
-# latch clock
-# LATCH_CLK is CLK held high while the front end sleeps, so it leaves as a clock of its own and the
-# latch's timing goes on from it in the comparator's input delay.
-create_generated_clock -name latch_clk -source [get_ports clk] -combinational [get_ports latch_clk]

@@ -16,6 +16,9 @@ from pathlib import Path
 
 import matplotlib
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lux_model  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -44,7 +47,12 @@ POWER_BLOCKS = (
 POWER_TOTAL = "power_uw"
 POWER_AGREEMENT = 0.01
 
-PLOTS = ("transfer", "error_corners", "dnl_histogram", "offset_histogram", "power_breakdown")
+# average power of single conversions, from 0.1 S/s to the fastest rate that START pulses allow
+RATE_LOW = 0.1
+RATE_POINTS = 200
+GOAL_RATE = 10
+
+PLOTS = ("transfer", "error_corners", "dnl_histogram", "offset_histogram", "power_breakdown", "average_power")
 # `signoff sim --at part=1` writes the part as 1.0
 PART = re.compile(r"(\S+) part=(\d+)(?:\.0)?$")
 SAMPLE = re.compile(r"(\S+) sample (\d+)$")
@@ -217,6 +225,26 @@ def read_power(path):
     return blocks, total
 
 
+# single conversion record
+def read_single(path):
+    """Energy of one conversion (J) and power-down power (W) from a record of the single bench's figures."""
+    try:
+        return lux_model.single_bench(read_text(path))
+    except lux_model.RunError as error:
+        raise PlotError(f"{path}: {error}") from None
+
+
+def average_power_curve(energy, off_power):
+    """Rates from RATE_LOW up to just under the single conversion's limit, and the average power at each."""
+    fastest = 1 / lux_model.SINGLE_CONVERSION_S
+    span = math.log10(fastest * 0.999 / RATE_LOW)
+    rates = [RATE_LOW * 10 ** (span * step / (RATE_POINTS - 1)) for step in range(RATE_POINTS)]
+    try:
+        return rates, [lux_model.average_power(rate, energy, off_power) for rate in rates]
+    except lux_model.RunError as error:
+        raise PlotError(str(error)) from None
+
+
 # drawing
 def new_figure(rows=1):
     figure, axes = plt.subplots(rows, 1, figsize=FIGURE_SIZE, dpi=DPI, sharex=rows > 1)
@@ -298,11 +326,28 @@ def draw_power(blocks, total, path):
     save(figure, path)
 
 
+def draw_average_power(energy, off_power, path):
+    rates, powers = average_power_curve(energy, off_power)
+    figure, axes = new_figure()
+    axes.loglog(rates, [power * 1e9 for power in powers], linewidth=1.2)
+    goal = lux_model.average_power(GOAL_RATE, energy, off_power) * 1e9
+    axes.plot([GOAL_RATE], [goal], "o", markersize=5)
+    axes.annotate(f" {goal:.1f} nW at {GOAL_RATE} S/s", (GOAL_RATE, goal), fontsize="small", va="top")
+    axes.set_xlim(RATE_LOW, 1000)
+    axes.set_xlabel("conversion rate (S/s)")
+    axes.set_ylabel("average power (nW)")
+    axes.set_title(f"single conversions at tt, {energy * 1e9:.2f} nJ each, {off_power * 1e9:.1f} nW asleep",
+                   fontsize="medium")
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, path)
+
+
 # inputs of each plot
 def gather(args, plots):
     """Read and check every input first, so that nothing is drawn from a partial set."""
     needed = {"transfer": ["values", "ramp"], "error_corners": ["values"], "dnl_histogram": ["values"],
-              "offset_histogram": ["values", "offset_runs"], "power_breakdown": ["power"]}
+              "offset_histogram": ["values", "offset_runs"], "power_breakdown": ["power"],
+              "average_power": ["single"]}
     for plot in plots:
         for option in needed[plot]:
             if getattr(args, option) is None:
@@ -322,6 +367,8 @@ def gather(args, plots):
         inputs["offset_histogram"] = (offsets, sigma)
     if "power_breakdown" in plots:
         inputs["power_breakdown"] = read_power(args.power)
+    if "average_power" in plots:
+        inputs["average_power"] = read_single(args.single)
     return inputs
 
 
@@ -336,8 +383,10 @@ def draw(plot, inputs, path):
         offsets, sigma = inputs
         note = f"sigma {sigma:.2f} mV, limit {OFFSET_SIGMA_LIMIT} mV"
         draw_histogram(offsets, (), "input-referred offset (mV)", path, note)
-    else:
+    elif plot == "power_breakdown":
         draw_power(*inputs, path)
+    else:
+        draw_average_power(*inputs, path)
 
 
 def main():
@@ -347,6 +396,7 @@ def main():
     parser.add_argument("--ramp", type=Path, help="model ramp CSV with columns vin_v and code")
     parser.add_argument("--offset-runs", type=Path, help="folder holding spec/offset/tt_sample_N/run.log")
     parser.add_argument("--power", type=Path, help="power record such as doc/power_tt.txt")
+    parser.add_argument("--single", type=Path, help="single bench record such as doc/single_tt.txt")
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for the PNGs (default doc)")
     parser.add_argument("--only", help=f"comma-separated plots to draw, of {', '.join(PLOTS)}; default all")
     args = parser.parse_args()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""lux_sar through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners."""
+"""lux_sar through the stock OpenROAD flow on sky130hd, timed at its slow, fast and cold fast corners."""
 
 import json
 import math

@@ -16,10 +16,18 @@ class Bench(NamedTuple):
     top: str
     sources: tuple
     figure: str
+    reported: tuple = ()
+
+
+class Run(NamedTuple):
+    value: int
+    others: list
+    reported: dict
 
 
 BENCHES = (
-    Bench("logic_tb", ("rtl/lux_sar.sv", "model/lux_adc_model.sv", "benches/logic_tb.sv"), "failures"),
+    Bench("logic_tb", ("rtl/lux_sar.sv", "model/lux_adc_model.sv", "benches/logic_tb.sv"), "failures",
+          ("start_to_eoc_periods", "en_to_eoc_periods")),
     Bench("reset_tb", ("rtl/lux_sar.sv", "benches/reset_tb.sv"), "unknown_outputs"),
 )
 
@@ -46,7 +54,7 @@ def read_figure(text, name):
 
 
 def run_bench(bench, out_dir, root=ROOT):
-    """Compile and run one bench, and return its figure and its other output lines."""
+    """Compile and run one bench, and return its figure, its other output lines and its reported counts."""
     out_dir = out_dir.resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     program = out_dir / f"{bench.top}.vvp"
@@ -60,9 +68,10 @@ def run_bench(bench, out_dir, root=ROOT):
     if ran.returncode != 0:
         raise BenchError(f"vvp exited with {ran.returncode}\n{ran.stdout}{ran.stderr}")
     value = read_figure(ran.stdout, bench.figure)
-    others = [line for line in ran.stdout.splitlines()
-              if line.strip() and line not in figure_lines(ran.stdout, bench.figure)]
-    return value, others
+    reported = {name: read_figure(ran.stdout, name) for name in bench.reported}
+    figures = {line for name in (bench.figure, *bench.reported) for line in figure_lines(ran.stdout, name)}
+    others = [line for line in ran.stdout.splitlines() if line.strip() and line not in figures]
+    return Run(value, others, reported)
 
 
 def output_folder():
@@ -81,14 +90,15 @@ def main(argv=None, benches=BENCHES, root=ROOT):
     status = 0
     for bench in benches:
         try:
-            value, others = run_bench(bench, out_dir, root)
+            run = run_bench(bench, out_dir, root)
         except BenchError as error:
             print(f"logic_bench: {bench.top}: {error}", file=sys.stderr)
             status = 1
             continue
-        for line in others:
+        for line in run.others:
             print(f"{bench.top}: {line}")
-        figures.append(f"{bench.figure} = {value}")
+        figures.append(f"{bench.figure} = {run.value}")
+        figures += [f"{name} = {value}" for name, value in run.reported.items()]
     for line in figures:
         print(line)
     return status

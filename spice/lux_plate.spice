@@ -3,7 +3,8 @@
 + VREF VDD VSS
 
 * plate inverters on VREF
-* One size serves every bit. The 1/0.5 PMOS settles PB7 (1.18 pF) to 0.1 mV in about a microsecond at ss_cold.
+* One size serves every bit. The 1/0.5 PMOS settles PB7 (3.1 pF to the gate, 4.1 pF with its wiring at ss_cold
+* in the extracted core) to 0.1 mV in 2.9 us at ss_cold and 1.2 us at tt, in the plate bench.
 * The PMOS wells sit on VREF, so a VDD-level high input holds each PMOS off by VDD - VREF.
 xphp PH HALFN VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphn PH HALFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -27,7 +28,8 @@ xpb7n PB7 DACN7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd
 * input plate switches
 * Near 0.9 V at ss_cold both gate devices are in weak inversion. With the PMOS well on IN rather than VDD
 * the PMOS loses its body effect, which cuts the worst on-resistance from about 250 to 55 kOhm, a time
-* constant of 0.13 us on C_IN. The well stays reverse-biased, since PIN never rises above IN.
+* constant of 0.4 us on the 7.3 pF that PIN carries at ss_cold in the extracted core. The well stays
+* reverse-biased, since PIN never rises above IN.
 * short channels for drive, the NMOS for the bottom of the range and the PMOS for the top
 xtgn IN tn PIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtgp IN tp PIN IN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

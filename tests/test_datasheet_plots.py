@@ -201,6 +201,30 @@ def test_power_given_twice_raises(tmp_path):
         plots.read_power(record)
 
 
+# single conversion record
+def test_single_record_in_si_units():
+    energy, off_power = plots.read_single(CASES / "single.txt")
+    assert energy == pytest.approx(1.5e-9)
+    assert off_power == pytest.approx(4.0e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("single_no_poff.txt", "no poff_nw"),
+    ("absent.txt", "cannot read"),
+])
+def test_bad_single_record_raises(name, message):
+    with pytest.raises(PlotError, match=message):
+        plots.read_single(CASES / name)
+
+
+def test_average_power_curve_stops_under_the_fastest_rate():
+    rates, powers = plots.average_power_curve(1.5e-9, 4.0e-9)
+    assert rates[0] == pytest.approx(0.1)
+    assert rates[-1] < 1 / plots.lux_model.SINGLE_CONVERSION_S
+    assert powers[0] == pytest.approx(4.0e-9 + 0.15e-9)
+    assert all(later > earlier for earlier, later in zip(powers, powers[1:]))
+
+
 # whole script
 def full_inputs(tmp_path):
     """values.csv with 30 DNL samples and offset runs of 30 samples whose sigma it records."""
@@ -218,7 +242,7 @@ def full_inputs(tmp_path):
     table = tmp_path / "values.csv"
     table.write_text("\n".join(lines) + "\n")
     return ["--values", table, "--ramp", CASES / "ramp.csv", "--offset-runs", tmp_path / "runs",
-            "--power", CASES / "power.txt"]
+            "--power", CASES / "power.txt", "--single", CASES / "single.txt"]
 
 
 def test_draws_every_plot(tmp_path):

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -38,6 +39,12 @@ def test_recorded_slow_corner():
                        "max_slew_violations": 0, "max_capacitance_violations": 0}
 
 
+def test_recorded_cold_fast_corner():
+    figures = flow_sar.timing_figures(case("timing_fast_cold.log"))
+    assert figures == {"setup": 4.6117, "hold": 0.1565,
+                       "max_slew_violations": 0, "max_capacitance_violations": 0}
+
+
 def test_short_log_with_negative_hold():
     figures = flow_sar.timing_figures(case("timing_short.log"))
     assert figures["setup"] == 12.5
@@ -66,6 +73,15 @@ def test_worst_corner_in_either_order(order):
     assert figures["hold_slack_slow_ns"] == 0.66
 
 
+def test_three_corners_print_the_cold_hold_slack():
+    timing = {"slow": corner(3.83, 0.64), "fast": corner(4.58, 0.17), "fast_cold": corner(4.61, 0.16)}
+    figures = printed(flow_sar.figures(CLEAN, timing))
+    assert figures["hold_slack_fast_cold_ns"] == 0.16
+    assert figures["setup_slack_fast_cold_ns"] == 4.61
+    assert figures["hold_slack_ns"] == 0.16
+    assert figures["setup_slack_ns"] == 3.83
+
+
 @pytest.mark.parametrize("values", [(2.5, -1.0), (-1.0, 2.5)])
 def test_worst_of_unequal_values(values):
     assert flow_sar.worst(values) == -1.0
@@ -84,6 +100,7 @@ def test_worst_of_nothing_fails():
     "timing_warning.log",
     "timing_check_setup.log",
     "timing_picoseconds.log",
+    "timing_output_delay.log",
 ])
 def test_bad_timing_log(name):
     with pytest.raises(flow_sar.FlowError):
@@ -113,6 +130,44 @@ def test_route_metrics_that_are_no_counts(text):
 def test_missing_report():
     with pytest.raises(flow_sar.FlowError):
         flow_sar.read(CASES / "absent.log")
+
+
+# the flow's own inputs
+def test_timed_corners_are_the_repaired_ones():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    corners = re.search(r"^export CORNERS = (.+)$", config, re.MULTILINE).group(1).split()
+    assert corners == list(flow_sar.LIBERTY)
+    for name in corners:
+        files = re.search(rf"^export {name.upper()}_LIB_FILES = (\S+)$", config, re.MULTILINE).group(1)
+        assert Path(files).name == flow_sar.LIBERTY[name]
+
+
+def sdc_ports(sdc, command):
+    """Bus and port names that the SDC gives a command on, through a variable or directly."""
+    ports = r"\[get_ports (?:\{([^}]*)\}|(\w+))\]"
+    found = re.findall(rf"^set (\w+) {ports}", sdc, re.MULTILINE)
+    groups = {name: braced or single for name, braced, single in found}
+    names = set()
+    for line in sdc.splitlines():
+        if not line.startswith(command):
+            continue
+        direct = re.search(ports, line)
+        if direct:
+            text = direct.group(1) or direct.group(2)
+        else:
+            text = groups[re.search(r"\$(\w+)", line).group(1)]
+        names.update(re.sub(r"\[.*\]", "", port) for port in text.split())
+    return names
+
+
+def test_every_port_has_a_delay():
+    rtl = (ROOT / "rtl" / "lux_sar.sv").read_text()
+    sdc = (ROOT / "flow" / "lux_sar.sdc").read_text()
+    inputs = set(re.findall(r"^\s*input\s+logic\s+(?:\[[^]]+\]\s*)?(\w+)", rtl, re.MULTILINE))
+    outputs = set(re.findall(r"^\s*output\s+logic\s+(?:\[[^]]+\]\s*)?(\w+)", rtl, re.MULTILINE))
+    assert {"en", "start", "bias_en", "latch_clk"} <= inputs | outputs
+    assert sdc_ports(sdc, "set_input_delay") == inputs - {"clk"}
+    assert sdc_ports(sdc, "set_output_delay") == outputs
 
 
 # the script as a bench

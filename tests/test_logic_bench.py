@@ -20,8 +20,8 @@ spec.loader.exec_module(logic_bench)
 LOGIC, RESET = logic_bench.BENCHES
 
 
-def case(name):
-    return logic_bench.Bench(name, (CASES / f"{name}.sv",), "failures")
+def case(name, reported=()):
+    return logic_bench.Bench(name, (CASES / f"{name}.sv",), "failures", reported)
 
 
 def altered_rtl(tmp_path, old, new):
@@ -30,6 +30,15 @@ def altered_rtl(tmp_path, old, new):
     path = tmp_path / "lux_sar.sv"
     path.write_text(text.replace(old, new))
     return path
+
+
+def run_altered(tmp_path, bench, old, new):
+    rtl = altered_rtl(tmp_path, old, new)
+    return logic_bench.run_bench(bench._replace(sources=(rtl,) + bench.sources[1:]), tmp_path)
+
+
+def failure_lines(run):
+    return [line for line in run.others if line.startswith("FAIL")]
 
 
 # reading the figure
@@ -47,10 +56,26 @@ def test_garbled_figure_fails(text):
 
 # made-up benches
 def test_counted_bench(tmp_path):
-    value, others = logic_bench.run_bench(case("counted"), tmp_path)
+    value, others, reported = logic_bench.run_bench(case("counted"), tmp_path)
     assert value == 3
     assert others[:3] == ["FAIL at 1 us: first", "FAIL at 2 us: second", "FAIL at 3 us: third"]
+    assert reported == {}
     assert (tmp_path / "counted.vvp").is_file() and (tmp_path / "counted.log").is_file()
+
+
+def test_reported_counts(tmp_path):
+    run = logic_bench.run_bench(case("reported", ("start_to_eoc_periods", "en_to_eoc_periods")), tmp_path)
+    assert run.value == 1
+    assert run.reported == {"start_to_eoc_periods": 11, "en_to_eoc_periods": 12}
+    assert run.others[0] == "FAIL at 1 us: first"
+    assert not any("_periods" in line for line in run.others)
+
+
+@pytest.mark.parametrize("name, reported", [("unmeasured", ("start_to_eoc_periods",)),
+                                            ("counted", ("start_to_eoc_periods",))])
+def test_reported_count_missing_or_unmeasured_fails(tmp_path, name, reported):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.run_bench(case(name, reported), tmp_path)
 
 
 @pytest.mark.parametrize("name", ["garbled", "missing", "twice", "fatal", "broken"])
@@ -74,38 +99,95 @@ def test_clean_rtl_from_the_command_line(tmp_path):
                           cwd=tmp_path, env=env)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert lines[-2:] == ["failures = 0", "unknown_outputs = 0"]
-    assert all(line.startswith(("logic_tb: ", "reset_tb: ")) for line in lines[:-2])
+    assert lines[-4:] == ["failures = 0", "start_to_eoc_periods = 11", "en_to_eoc_periods = 11",
+                          "unknown_outputs = 0"]
+    assert all(line.startswith(("logic_tb: ", "reset_tb: ")) for line in lines[:-4])
     assert {path.name for path in (tmp_path / "run").iterdir()} == {
         "logic_tb.vvp", "logic_tb.log", "reset_tb.vvp", "reset_tb.log"}
 
 
 def test_lsb_held_low(tmp_path):
-    # Every odd code fails at its three inputs (128 x 3), and so does code 37 after the reset.
-    rtl = altered_rtl(tmp_path, "d <= {code[7:1], ~cmp};", "d <= {code[7:1], 1'b0};")
-    bench = LOGIC._replace(sources=(rtl,) + LOGIC.sources[1:])
-    value, others = logic_bench.run_bench(bench, tmp_path)
-    assert value == 385
-    assert "FAIL at 4150 us: D is 0 for code 1 at -(1/2 - 1/64) LSB, want 1" in others
+    # Every odd code of the sweep fails at its three inputs (128 x 3), and so do the later odd codes: 37
+    # after the reset, and 143, 3, 255, 99, 117 and 201 in the power-down cases.
+    run = run_altered(tmp_path, LOGIC, "d <= {code[7:1], ~cmp};", "d <= {code[7:1], 1'b0};")
+    assert run.value == 384 + 1 + 6
+    assert "FAIL at 4150 us: D is 0 for code 1 at -(1/2 - 1/64) LSB, want 1" in run.others
 
 
 def test_eoc_one_period_early(tmp_path):
-    # Each of the 770 whole conversions fails on both edges of its EOC pulse.
-    rtl = altered_rtl(tmp_path, "eoc         <= (period == 4'd9);", "eoc         <= (period == 4'd8);")
-    bench = LOGIC._replace(sources=(rtl,) + LOGIC.sources[1:])
-    value, others = logic_bench.run_bench(bench, tmp_path)
-    failures = [line for line in others if line.startswith("FAIL")]
-    assert value == len(failures)
-    assert len([line for line in failures if " EOC is " in line]) == 2 * 770
+    # Each whole conversion fails on both edges of its EOC pulse: 770 up to the power-down cases and 15 in
+    # them. The three trains that START ends are the exception, because the bench ends each train ten
+    # periods after the EOC that it saw, so their last conversion fails on its early rise alone. Every
+    # request also reads one period short.
+    run = run_altered(tmp_path, LOGIC, "eoc         <= (period == 4'd9);", "eoc         <= (period == 4'd8);")
+    failures = failure_lines(run)
+    assert run.value == len(failures)
+    assert len([line for line in failures if " EOC is " in line]) == 2 * (770 + 15) - 3
     assert failures[:2] == ["FAIL at 1050 us: EOC is 1 on rising edge 11 after the release, want 0",
                             "FAIL at 1150 us: EOC is 0 on rising edge 12 after the release, want 1"]
+    assert run.reported == {"start_to_eoc_periods": 10, "en_to_eoc_periods": 10}
+
+
+# power-down and single conversions
+def test_latch_clock_not_held(tmp_path):
+    # LATCH_CLK follows CLK in power-down, from the first sleep after the train that START ends.
+    run = run_altered(tmp_path, LOGIC, "assign latch_clk = clk | ~awake;", "assign latch_clk = clk;")
+    failures = failure_lines(run)
+    assert run.value == len(failures) > 0
+    assert failures[0] == "FAIL at 772100 us: the front end moved in power-down"
+    assert "FAIL at 772100 us: BIAS_EN is 0 and LATCH_CLK 0 on a falling edge in power-down, want 0 and 1" \
+        in failures
+
+
+def test_bias_left_on(tmp_path):
+    run = run_altered(tmp_path, LOGIC, "assign bias_en   = powered;", "assign bias_en   = 1'b1;")
+    assert run.value > 0
+    assert failure_lines(run)[0] == \
+        "FAIL at 772050 us: BIAS_EN is 1 and LATCH_CLK 1 as the train's last EOC rises, want 0 and 1"
+
+
+def test_request_from_the_second_stage_is_lost(tmp_path):
+    # The clock gate opens a period late, so each one-period START pulse converts nothing, and a held
+    # request takes one period more.
+    run = run_altered(tmp_path, LOGIC, "clock_on <= awake | eoc | (en_meta & start_meta);",
+                      "clock_on <= awake | eoc | (en_sync & start_sync);")
+    failures = failure_lines(run)
+    assert run.value == len(failures)
+    assert "FAIL at 773925 us: no EOC for code 156, requested by START for one period within 12 periods" \
+        in failures
+    assert run.reported == {"start_to_eoc_periods": 12, "en_to_eoc_periods": 12}
+
+
+def test_en_ignored_in_a_search(tmp_path):
+    # The search that EN should cut goes on with the bias off, so the plates move in power-down and EOC rises.
+    run = run_altered(tmp_path, LOGIC, "end else if (!en_sync || (!awake", "end else if ((!awake")
+    failures = failure_lines(run)
+    assert run.value == len(failures) > 0
+    assert failures[0].startswith("FAIL at 784950 us: DACN is ")
+    assert any(" EOC is 1 " in line for line in failures)
+
+
+def test_d_cleared_in_power_down(tmp_path):
+    run = run_altered(tmp_path, LOGIC, "            // power-down, or no request: D keeps the last result\n",
+                      "            d <= 8'd0;\n")
+    failures = failure_lines(run)
+    assert run.value == len(failures) > 0
+    assert failures[0] == "FAIL at 772150 us: D changed from 143 to 0 where EOC did not rise"
 
 
 def test_d_not_reset(tmp_path):
     # D is unknown from the first edge at 50 us until it loads on the twelfth rising edge after the release
     # at 340 us, at 1450 us: 28 edges checked before and after their update, and the loading edge before it.
-    rtl = altered_rtl(tmp_path, "            d           <= 8'd0;\n", "")
-    bench = RESET._replace(sources=(rtl,) + RESET.sources[1:])
-    value, others = logic_bench.run_bench(bench, tmp_path)
-    assert value == 2 * 28 + 1
-    assert others[0] == "unknown d at 50000 ns: xxxxxxxx"
+    run = run_altered(tmp_path, RESET, "            d           <= 8'd0;\n", "")
+    assert run.value == 2 * 28 + 1
+    assert run.others[0] == "unknown d at 50000 ns: xxxxxxxx"
+
+
+def test_awake_not_reset(tmp_path):
+    # LATCH_CLK is unknown in each low phase of the reset, and BIAS_EN from the release.
+    reset_branch = "            awake       <= 1'b1;\n            committed   <= 1'b0;\n        end else if"
+    without_awake = reset_branch.replace("            awake       <= 1'b1;\n", "")
+    run = run_altered(tmp_path, RESET, reset_branch, without_awake)
+    assert run.value > 0
+    assert run.others[0] == "unknown latch_clk at 50000 ns: x"
+    assert any(line.startswith("unknown bias_en at ") for line in run.others)

@@ -41,6 +41,8 @@ drives the other control gates. The gain therefore rests on a capacitor ratio, a
 | IN | input | 0 to 1.2 V | anode of the photodiode stack |
 | CLK | input | VDD logic | 10 kHz clock |
 | RST_N | input | VDD logic | asynchronous reset, active low, released through a two-flop synchronizer and a falling-edge stage |
+| EN | input | VDD logic | enable; low powers the IP down and holds D |
+| START | input | VDD logic | conversion request, sampled on the rising edge of CLK; held high, the conversions follow back to back |
 | D[7:0] | output | VDD logic | result of the last conversion |
 | EOC | output | VDD logic | high for one period after D changes |
 
@@ -48,6 +50,37 @@ A conversion takes ten clock periods. The reset switches hold both floating gate
 sits on IN, and they open on the falling edge of period 1. From the rising edge of period 2 the input plate is on
 VSS and the bits are tried from bit 7 down, each decided on a falling edge. D loads and EOC rises on the rising
 edge that starts the next conversion.
+
+## Modes
+
+EN and START each pass a synchronizer of their own, a rising-edge stage and a falling-edge stage, so they may
+change at any time. With both tied high lux_adc runs freely as above, and every bench of the specification's
+rows ties them so.
+
+| EN | START | Mode |
+|---|---|---|
+| low | either | power-down: no static current, the front end off, the sequencer's clock stopped, D held |
+| high | high | free-running: a conversion every ten periods |
+| high | low | idle: as power-down, waiting for START |
+| high | pulse | single: one conversion for each request, then idle again |
+
+In power-down and idle the bias's input path is open, the mirrors' gates sit on their rails, the
+preamplifier's tail and the VR feed are off, the latch is held in its reset, every plate sits on VSS and both
+floating gates sit on VR, which is pulled to VDD. CLK may keep running, and its edges then reach only the
+synchronizers. In reset the front end follows EN directly, so that a host that holds EN low through RST_N draws
+no current.
+
+A single conversion goes as follows. A rising edge of CLK that sees START high (edge n) requests it, the front
+end wakes at edge n+1, which starts period 0, and D loads and EOC rises at edge n+11. The front end goes back to
+power-down on that same edge. START must be low again by edge n+10, or a second conversion follows at once. The
+conversions then need 11 periods each, so single requests can come at up to 909 S/s, and START held high gives
+the full 1 kS/s.
+
+Taking EN low powers the front end down at the falling edge after the rising edge that sees it, even in the
+middle of a search, and the sequencer returns to period 0 at the next rising edge. That conversion ends with no
+EOC and D keeps the last result. EN's rise with START high counts as a request, so the first EOC comes at the
+eleventh rising edge after the one that sees EN high, and that conversion is as right as any other (wake
+bench below).
 
 ## Results
 
