@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lux_adc.toml
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all core sar layout picture update test check convert steps mismatch cross power ramp datasheet clean
+.PHONY: all core sar layout picture update test check convert steps mismatch offset_samples cross power ramp datasheet clean
 
 all: core sar
 
@@ -57,7 +57,8 @@ steps: all layout
 	mkdir -p build/steps
 	for setting in 0 1; do \
 	  $(SIGNOFF) sim studies/lux_adc_steps.toml conversion --corner $(STEP_CORNERS) --at part=1,2,3,4 \
-	    --at tight_steps=$$setting -j 4 --out build/steps/tight_$$setting | tee build/steps/tight_$$setting.txt || exit 1; \
+	    --at tight_steps=$$setting -j 4 --out build/steps/tight_$$setting >build/steps/tight_$$setting.txt 2>&1; \
+	  status=$$?; cat build/steps/tight_$$setting.txt; [ $$status -eq 0 ] || exit $$status; \
 	  for run in build/steps/tight_$$setting/spec/conversion/*/; do \
 	    echo "$$run: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
 	  done | tee -a build/steps/tight_$$setting.txt; \
@@ -67,7 +68,19 @@ steps: all layout
 mismatch: all layout
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim studies/lux_adc_mismatch.toml conversion --corner tt --samples 10 --at part=1,2,3,4 \
-	  -j 5 --out build/mismatch/runs | tee build/mismatch/conversion.txt
+	  -j 5 --out build/mismatch/runs >build/mismatch/conversion.txt 2>&1; \
+	status=$$?; cat build/mismatch/conversion.txt; exit $$status
+
+# offset over 100 fixed-seed samples at tt, outside CI, and the error budget's offset term from it
+# The included configuration's low-supply gain row takes 100 samples at 1.62 V as well, so the run makes 201
+# simulations (27 minutes on 2 cores).
+offset_samples: all layout
+	mkdir -p build/offset
+	$(SIGNOFF) sim studies/lux_adc_offset_samples.toml offset --corner tt --samples 100 -j 2 \
+	  --out build/offset/runs >build/offset/offset.txt 2>&1; \
+	status=$$?; cat build/offset/offset.txt; exit $$status
+	$(PYTHON) scripts/offset_budget.py build/offset/runs --samples 100 >build/offset/budget.txt; \
+	status=$$?; cat build/offset/budget.txt; exit $$status
 
 # cross corners, outside CI: each block's shortest bench and one conversion at the crossings of the ranges
 # Every run goes on after a miss, so that the record is whole, and the target fails at the end.

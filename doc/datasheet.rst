@@ -32,18 +32,25 @@ state.
      - The half unit centres each code on its ideal input. The model's ramp on the extracted core at tt
        (``make ramp``) gives -0.61 to +0.48 LSB over the span, which includes the gain and DNL below.
    * - Offset, three sigma
-     - ±1.05
+     - ±1.27
      - ±1.04
      - ±1.08
-     - Offset bench, 30 fixed-seed samples on the extracted core with schematic blocks. At tt from
-       ``make check`` (offset_sigma 1.65 mV), at ss_cold and ff_hot from ``signoff sim signoff/lux_adc.toml
-       offset --corner ss_cold,ff_hot --samples 30`` (1.62 and 1.68 mV). Without mismatch the offset is
-       -0.10 to -0.13 mV, under 0.03 LSB.
+     - Offset bench on the extracted core with schematic blocks. At tt 100 fixed-seed samples
+       (``make offset_samples``, sigma 1.98 mV, doc/offset_tt.txt), at ss_cold and ff_hot 30 samples from
+       ``signoff sim signoff/lux_adc.toml offset --corner ss_cold,ff_hot --samples 30`` (1.62 and 1.68 mV).
+       Without mismatch the offset is -0.10 to -0.13 mV, under 0.03 LSB.
    * - Gain from the extracted ratios, at full scale
      - -0.11
      - -0.09
      - -0.13
      - core_ratio row of ``make check`` (-0.043, -0.037 and -0.051 %), from the extracted core's netlist.
+   * - Gain from C_IN against the DAC, three sigma at full scale
+     - ±0.10
+     - ±0.10
+     - ±0.10
+     - The random draw of each MIM unit as the linearity bench takes it (0.149 % a unit from 0.47 % um). The
+       error at code D has a sigma of s (D + D²/256)^½ units, 22.6 s at full scale. Worked out by hand, not
+       simulated. The kit's larger figure, 2.8 % um, would give ±0.64.
    * - Droop over the search
      - ±0.012
      - ±0.010
@@ -56,9 +63,9 @@ state.
      - Noise bench of ``make check`` (0.23, 0.18 and 0.28 mV rms), an estimate from ``.noise`` on the
        extracted core, since ngspice has no periodic noise analysis.
    * - Sum of the above
-     - ±1.83
-     - ±1.76
-     - ±1.90
+     - ±2.14
+     - ±1.86
+     - ±2.00
      - Worst-case sum.
    * - Limit of the specification
      - ±2
@@ -78,10 +85,19 @@ state.
      - Conversion bench of ``make check``, eight voltages, every block as transistors with the extracted
        core. The codes are the same at all three corners.
 
-The offset dominates, and it is the only contribution that grows with mismatch, so the sum at tt leaves 0.17
-LSB to the typical limit. The conversion bench's own error, measured on the eight bench voltages with every
-block as transistors, stays inside the quantisation band at every corner, and over 10 mismatch samples it
-stays inside the sum.
+The offset dominates, and with the gain from C_IN against the DAC it is one of two contributions that grow with
+mismatch. Over 100 samples at tt its sigma is 1.98 mV, and the upper end of that sigma's 95 % confidence
+interval is 2.30 mV (1.16 times, doc/offset_tt.txt). The worst-case sum at tt is then 2.14 LSB, or 2.35 LSB
+with the bound, so it no longer fits the typical limit of 2 LSB. Within the sum the offset may take 1.13 LSB,
+which a sigma of 1.76 mV would just meet at three sigma. A part whose offset lies beyond 2.67 sigma, about
+0.8 % of parts, can therefore miss the typical limit at the worst input, and the sum makes that an upper
+bound, since it also takes the quantisation and the noise at their worst. The corner limit of 4 LSB keeps a
+margin of about 2 LSB. The specification's typical row holds the transistors without mismatch, where the
+error is -0.47 to +0.33 LSB, and over 10 mismatch samples the error stays within -1.07 and +0.93 LSB. The
+one-point trim of offset and gain that the specification names as later work would take both terms out.
+
+The first 30 of the 100 samples give a sigma of 1.59 mV, against 1.65 mV from the 30 samples of the
+sign-off. We have not found whether the two runs draw different seeds or the design moved between them.
 
 Ports
 -----
@@ -117,6 +133,14 @@ Ports
      - input
      - VDD logic
      - asynchronous reset, active low
+   * - EN
+     - input
+     - VDD logic
+     - enable; low powers the IP down and holds D
+   * - START
+     - input
+     - VDD logic
+     - conversion request, sampled on the rising edge of CLK
    * - D[7:0]
      - output
      - VDD logic
@@ -134,11 +158,107 @@ while the input plate sits on IN, and the switches open on the falling edge of p
 sampling instant. On the rising edge of period 2 the input plate moves to VSS together with the MSB trial,
 and the bits are then tried from bit 7 down. The latch decides on each falling edge and the logic registers
 the decision on the next rising edge. D loads and EOC rises on the rising edge that starts the next
-conversion, and EOC stays high for one period. The converter runs freely while RST_N is high. RST_N low holds
+conversion, and EOC stays high for one period. With EN and START high the converter runs freely while RST_N is high. RST_N low holds
 it in period 0, and after its release the first EOC comes on the twelfth rising edge.
 
 The host should register D on the rising edge that ends the EOC period. The input must settle within the
 150 us that the input plate spends on IN before each sampling instant.
+
+Modes
+-----
+
+EN and START each pass a synchronizer, a rising-edge stage and then a falling-edge stage. With both high the
+converter runs freely as above. With EN high and START low it idles, powered down, and each rising edge that
+sees START high requests one conversion. The front end wakes at the next rising edge, which starts period 0,
+and EOC rises ten periods later, on the eleventh edge after the one that saw START. The front end powers down
+again on that edge. START must be low by the tenth edge, or a second conversion follows straight away, so
+single requests can come at up to 909 S/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - START
+     - Mode
+   * - low
+     - either
+     - power-down, D held
+   * - high
+     - high
+     - free-running, 1 kS/s
+   * - high
+     - low
+     - idle, powered down as with EN low
+   * - high
+     - pulse
+     - one conversion for each request
+
+Powered down, the bias's input path is open, the NMOS mirrors' gates sit on VSS and the PMOS mirrors' on VDD,
+so the preamplifier's tail and the VR feed carry nothing. The latch is held in reset, every plate sits on VSS,
+and VR is pulled to VDD with both floating gates on it, which lets VR settle quickly when the replica pulls it
+back. The sequencer's clock is gated off, and only the synchronizers see CLK. EN taken low in the middle of a
+search powers the front end down at the falling edge after the rising edge that sees it. That conversion gives no EOC, D keeps the last
+result, and the first conversion after EN rises is as right as any other. A host may stop CLK in power-down, and a
+request then waits for its edges. The figures below were taken with CLK running.
+
+The IBIAS pin draws nothing in power-down, so a host's current source rises to its own supply there. The
+benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Power-down current (nA)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VDD, logic
+     - 2.76
+     - 1.84
+     - 18.84
+   * - VDD, analog blocks
+     - 0.90
+     - 0.83
+     - 1.18
+   * - VREF
+     - 0.012
+     - 0.011
+     - 0.018
+   * - IBIAS
+     - 0.008
+     - 0.006
+     - 0.030
+   * - Total
+     - 3.69
+     - 2.69
+     - 20.07
+   * - Running current, for comparison
+     - 919
+     - 898
+     - 952
+
+The powerdown bench runs the converter, takes EN low in the MSB trial, and averages each supply over two
+clock periods 0.75 ms later (``signoff sim signoff/lux_adc.toml powerdown``, runs build/lead/pd_tt and
+build/lead/pd_corners, schematic front end and logic with the extracted core). The kit's flip-flops set the
+floor at ff_hot, where they leak 18.8 nA. The project's rows hold the total to 5 nA at tt and ss_cold and to a
+tenth of the running current at ff_hot.
+
+A single conversion of 0.290 V from idle and back takes 1.52 nJ at tt, 1.33 nJ at ss_cold and 1.75 nJ at
+ff_hot, from START's rise to the return to power-down, and gives code 62 at each corner (single bench, runs
+build/lead/single and build/lead/single_corners, schematic front end and logic with the extracted core). The
+same runs read the idle power over one clock period before the wake, 9.2 nW at tt, 6.1 nW at ss_cold and
+43.7 nW at ff_hot. At 10 S/s the average power is then 24.3 nW at tt, against a goal of 30 nW.
+
+.. image:: average_power.png
+
+The curve is P = P_off + E f at tt from those two figures (doc/single_tt.txt, drawn by
+scripts/datasheet_plots.py). It counts the power-down power within each conversion's window twice, which adds
+0.1 nW at 10 S/s. Up to 909 S/s the conversions are requested singly, and with START held high the converter
+draws 1.64 uW at 1 kS/s.
+
+The first conversion after a power-down of 205 us converts 0.910 V to code 194 at every corner, -0.13 LSB
+(wake bench, run build/lead/wake_corners and build/lead/wake, same netlists). EOC comes 12 periods after EN
+rises there.
 
 Transfer curve
 --------------

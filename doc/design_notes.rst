@@ -253,3 +253,34 @@ sequencer's clock gate is open and LATCH_CLK follows CLK, so the window held the
 sequencer and the latch, which the sleeping IP never sees. The window now starts after the falling edge of
 252 us, where the idle logic has closed its clock gate, and spans one whole clock period, since the
 synchronizers' flip-flops still see every edge of CLK.
+
+Plate bench stopped at ss_cold on its own stimulus
+--------------------------------------------------
+
+Loaded with the extracted core, the plate bench stopped at 800 us at ss_cold with a time step too small on
+IN. Every conversion of its stimulus set every bit whatever level had been sampled, so after a 0 V sample the
+plates ended on code 255 with the gate at 1.385 V. When the plates returned at the next sampling edge the gate
+fell 0.58 V and pulled PIN and IN below -0.3 V through C_IN, which forward-biased the junctions on IN at
+-40 C. A search ends near the sampled code, which leaves the gate near VR, so each conversion of the bench
+now ends on the code of its own level (codes 0, 0, 64, 128, 192 and 235), and the MSB trial is kept in every
+one. The same rework fixed the reset waveform, whose repeat began where the waveform was high and left a 3 ns
+reset pulse at 1150 us of every conversion, and the deck now fails when its transient ends before 6 ms, since
+a stopped run had still printed an overlap of 0 ns.
+
+The plates of a high code return at the same edge as SAMPLE rises, and PIN then floats through the
+break-before-make gap and dips to -0.25 V at ff_hot, -0.28 V at tt and -0.34 V at ss_cold for a few
+nanoseconds before the transmission gate connects it to IN (plate bench, code 235). That stays below the
+junctions' turn-on at these corners, and the plate settles on time.
+
+LATCH_CLK left untimed by the flow
+----------------------------------
+
+The first SDC for the modes declared LATCH_CLK a generated clock of CLK. The timing report then listed the
+port without an output delay and the flow script stopped, and an output delay on the same port is ignored by
+OpenSTA while the port carries a generated clock, so the path from AWAKE would still have gone untimed. The
+port is now a plain front-end output with the same 40 us before the falling edge as the others. The OR that
+forms LATCH_CLK has no gating check. At the wake AWAKE rises on the same rising edge that CLK brings to that
+gate, and CLK arrives first by a flip-flop's clock-to-output delay, about 0.3 ns at the fast, cold corner by
+a reading of the flow's report. Were it ever the other way round, LATCH_CLK would dip for a fraction of a
+nanosecond at the start of period 0. The latch decides again on every falling edge after that, so such a
+decision would be overwritten three times before the MSB is registered.

@@ -199,3 +199,56 @@ The plan for drawing the core was read against the kit's files before any layout
      - Each ring unit strapped to VSS on its own tab, a gap in the ring for the gate's exit, and the
        stricter rule of the two decks drawn.
      - DRC in both decks and LVS of lux_fgcore
+
+The signed-off converter was reviewed once more by reading its netlists, benches, model and datasheet, and by
+converting inputs, supplies, clocks and interruptions that no bench of the project uses on the extracted core
+at tt, ss_cold and ff_hot. Every one of those codes was the nearest one, so they needed no repair. The
+cases below did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The plate bench loaded the drivers with the 2 x 2 um core of the first plan (C_IN about 2.4 pF, PB7
+       1.18 pF), and lux_plate.spice's comments rested on those loads. The drawn core puts 5.35 pF on PIN
+       towards the gate, 0.27 pF of it wiring, and 2.68 pF on PB7, so plate_settling and plate_overlap
+       guarded a circuit that no longer existed. At ss_cold the bench's own stimulus then stopped the run.
+     - moderate
+     - The bench holds the extracted core, its conversions end on their own codes (design notes), and the
+       comments give the present loads. plate_error stays within 11.2 uV and the overlap is 0 ns at all
+       three corners, and the driver settles PB7 in 1.2 us at tt and 2.9 us at ss_cold.
+     - plate bench at tt, ss_cold and ff_hot (``signoff sim signoff/lux_adc.toml plate``) and the four
+       crossings of ``make cross``
+   * - V2
+     - The model bench averaged the leakage run's two ends, -0.064 and +0.065 mV over 1 ms at ff_hot, so the
+       model's droop was zero by construction, while the real leakage changes sign with the gate's distance
+       from VR.
+     - minor
+     - The model takes the droop rate on the line through the two ends, each at its gate level, and steps
+       it through the search. At tt the ends are -0.054 mV/ms with the gate 290 mV above the dummy and
+       +0.055 mV/ms at 292 mV below it.
+     - model bench, model_agreement 0 LSB on the eight voltages at tt, and the model's pytest cases of
+       the droop
+   * - V3
+     - The datasheet's typical budget summed to 1.83 LSB with the offset at three times the sigma of 30
+       samples. The 95 % upper bound of a sigma from 30 samples is 1.34 times higher, and the budget had no
+       term for the random mismatch of C_IN against the DAC.
+     - serious
+     - Offset over 100 fixed-seed samples at tt (``make offset_samples``): 1.98 mV, with a 95 % upper bound
+       of 2.30 mV. The random gain term is 0.10 LSB at three sigma with the simulated MIM figure and 0.64 LSB
+       with the kit's larger one. The worst-case sum at tt is then 2.14 LSB, or 2.35 LSB at the bound,
+       which the datasheet states. It is listed as open until the one-point trim takes out the offset.
+     - doc/offset_tt.txt, the datasheet's error budget, and scripts/offset_budget.py with its tests
+   * - V4
+     - Hold was timed only at ss at -40 C and ff at 100 C. The fast, cold corner, where the cells are
+       fastest, was not timed.
+     - moderate
+     - The flow repairs and times ff at -40 C and 1.95 V as a third corner. Routed, hold has 0.157 ns there,
+       the worst of the three, on the reset synchronizer.
+     - flow bench, setup_slack and hold_slack

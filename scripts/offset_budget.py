@@ -202,7 +202,7 @@ def main(argv=None):
             raise BudgetError(f"{path}: row {args.row} holds {len(offsets)} samples, not {args.samples}")
         figures = budget(offsets)
 
-        # values.csv rounds each offset, so the two sigmas agree only to a few digits
+        # the samples must be those of the run whose sigma the row records
         if args.sigma_row:
             recorded = recorded_sigma(rows, path, args.sigma_row, args.corner)
             if not math.isclose(figures["sigma_mv"], recorded, rel_tol=1e-4):

@@ -108,8 +108,8 @@ that printed the figure, under build/signoff/lux_adc/spec/.
 | logic_bench | no failure | 0 failures | RTL and model in Icarus | | logic |
 | logic_reset | no unknown output | 0 | RTL in Icarus | | logic |
 | flow_violations | none | 0 | routed lux_sar | | flow |
-| setup_slack | at least 0 ns | 4.12 ns | slow and fast corners, 5 % derate | | flow |
-| hold_slack | at least 0 ns | 0.18 ns | slow and fast corners, 5 % derate | | flow |
+| setup_slack | at least 0 ns | 3.83 ns | slow, fast and fast-cold corners, 5 % derate | | flow |
+| hold_slack | at least 0 ns | 0.157 ns, at fast-cold | slow, fast and fast-cold corners, 5 % derate | | flow |
 
 The eight bench voltages give the same codes at every corner, each the nearest code to V_IN / 4.6875 mV:
 
@@ -138,12 +138,30 @@ same run.
 | reset_spread_stack | within 0.1 LSB | at most 0.0003 LSB | stack |
 | dnl_wide | within 0.5 LSB | -0.454 to +0.218 LSB over 30 samples, each unit's draw scaled to 2.8 % um | linearity |
 
-Four planted faults are caught in the same CI run. A NAND SR stage in the latch
+The modes have rows of the project's own, run by the powerdown, wake and single benches at the three corners.
+Each of these benches feeds IBIAS from a host's PMOS mirror set to 100 nA, since an ideal source would drive
+the open pin to some 100 V in power-down. The figures below come from `signoff sim signoff/lux_adc.toml BENCH`
+at each corner (runs build/lead/pd_tt, pd_corners, wake_corners, single and single_corners), with the front
+end and the logic as schematics and the core extracted.
+
+| Row | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| powerdown_current | at most 5 nA | 3.69 nA at tt, 2.69 nA at ss_cold | tt, ss_cold | powerdown |
+| powerdown_ratio | at most 0.1 of the running current | 0.021 (20.1 nA against 0.95 uA) | ff_hot | powerdown |
+| wake_error | within 1 LSB | -0.13 LSB, code 194 for 0.910 V, at every corner | each corner | wake |
+| single_error | within 1 LSB | +0.13 LSB, code 62 for 0.290 V, at every corner | each corner | single |
+| single_energy | at most 2 nJ | 1.52 nJ (1.33 at ss_cold, 1.75 at ff_hot) | tt | single |
+| power_10sps (goal) | at most 30 nW | 24.3 nW (19.4 at ss_cold, 60.8 at ff_hot) | tt | single |
+
+Five planted faults are caught in the same CI run. A NAND SR stage in the latch
 (tests/faults/latch_nand_sr.patch) fails latch_decisions, and bit 6 drawn with 63 units in both the netlist
 generator and the layout script (tests/faults/core_bit6_short.patch) fails dnl, both in lux_adc's sign-off.
 The LSB decision registered one period late in lux_sar's RTL (tests/faults/sar_lsb_late.patch) fails
 logic_bench there too. One unit of bit 6 drawn on bit 5's bus (tests/faults/layout_bit6_on_bit5.patch) fails
-LVS in lux_fgcore's sign-off. The crossing corners
+LVS in lux_fgcore's sign-off. The mirrors' clamp to VSS left out of lux_bias
+(tests/faults/bias_vbn_unclamped.patch) fails powerdown_current. On a copy of the project with the patch
+applied, `signoff sim` gave 884 nA of power-down current at tt, while the conversion bench on the same copy
+still converted part 1 right at 1.64 uW, since EN is high there. The crossing corners
 outside CI are in doc/cross_corners.rst, where every row is met. Open items are listed in signoff/pending.
 
 The datasheet, doc/datasheet.rst, opens with the error budget at each corner and shows the main curves.
@@ -156,9 +174,18 @@ runs the offset bench's trip point and the droop bench's leakage at the same cor
 from the extracted core, and converts the same two voltages with the model. The linearity bench
 (scripts/linearity.py) reads every MIM unit's value as the run's mismatch draws it and converts a ramp with
 the model. The logic bench (benches/logic_tb.sv, with the reset test benches/reset_tb.sv, run by
-scripts/logic_bench.py) checks every code at its ideal input and just inside half an LSB either side. The
-flow script, scripts/flow_sar.py, runs the kit's stock OpenROAD flow on lux_sar (flow/) and times the routed
-block at the slow and fast corners.
+scripts/logic_bench.py) checks every code at its ideal input and just inside half an LSB either side, and the
+modes: one conversion for each START pulse, back-to-back conversions while START stays high, EN taken low in a
+search (no EOC, D held, the next conversion right), EN raised with START high, and the front end's outputs held
+still while powered down. It prints the periods from the edge that sees a request to EOC (11 for START and for
+EN). The reset test drives the same modes and fails on any unknown output. The flow script,
+scripts/flow_sar.py, runs the kit's stock OpenROAD flow on lux_sar (flow/) and times the routed block at three
+corners of the kit's Liberty: ss at -40 C and 1.60 V, ff at 100 C and 1.95 V, and ff at -40 C and 1.95 V, where
+hold is tightest.
+
+The model's droop follows the gate's distance from VR. The leakage run gives the droop rate at both ends of
+the input range, where the gate sits about 0.27 V either side of VR and the leakage changes sign, and the model
+takes the rate on the line through those two points at each instant of the search.
 
 ## Layout
 
