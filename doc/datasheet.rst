@@ -195,11 +195,12 @@ single requests can come at up to 909 S/s.
 
 Powered down, the bias's input path is open, the NMOS mirrors' gates sit on VSS and the PMOS mirrors' on VDD,
 so the preamplifier's tail and the VR feed carry nothing. The latch is held in reset, every plate sits on VSS,
-and VR is pulled to VDD with both floating gates on it, which lets VR settle quickly when the replica pulls it
-back. The sequencer's clock is gated off, and only the synchronizers see CLK. EN taken low in the middle of a
-search powers the front end down at the falling edge after the rising edge that sees it. That conversion gives no EOC, D keeps the last
-result, and the first conversion after EN rises is as right as any other. A host may stop CLK in power-down, and a
-request then waits for its edges. The figures below were taken with CLK running.
+and VR is pulled up to VDD with the floating gates on it through the reset switches, which lets VR settle
+quickly when the replica pulls it back. The sequencer's clock is gated off, and only the synchronizers see
+CLK. EN taken low in the middle of a search powers the front end down at the falling edge after the rising
+edge that sees it. That conversion gives no EOC, D keeps the last result, and the first conversion after EN
+rises is as right as any other. A host may stop CLK in power-down, and a request then waits for its edges. The
+figures below were taken with CLK running.
 
 The IBIAS pin draws nothing in power-down, so a host's current source rises to its own supply there. The
 benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host would.
@@ -253,7 +254,8 @@ same runs read the idle power over one clock period before the wake, 9.2 nW at t
 
 The curve is P = P_off + E f at tt from those two figures (doc/single_tt.txt, drawn by
 scripts/datasheet_plots.py). It counts the power-down power within each conversion's window twice, which adds
-0.1 nW at 10 S/s. Up to 909 S/s the conversions are requested singly, and with START held high the converter
+0.1 nW at 10 S/s. Up to 909 S/s the conversions are requested singly, a limit set by the 11 periods from a
+request to EOC that the logic bench counts around the model, and with START held high the converter
 draws 1.64 uW at 1 kS/s.
 
 The first conversion after a power-down of 205 us converts 0.910 V to code 194 at every corner, -0.13 LSB

@@ -204,7 +204,7 @@ The picture is drawn from the GDS by scripts/layout_png.py (`make picture`).
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys,
 Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 kit
-under `$PDK_ROOT` and Python 3 with pytest and matplotlib. Only a last
+under `$PDK_ROOT` and Python 3 with pytest, matplotlib and NumPy. Only a last
 line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed is on the
 list in signoff/pending, which CI prints.
 
@@ -222,7 +222,8 @@ Draw the floating-gate core into build/gds/lux_fgcore.gds, and redraw its pictur
     make picture
 
 Outside CI, `make cross` runs the crossing corners of doc/cross_corners.rst, `make mismatch` converts the
-eight voltages over 10 mismatch samples at tt, and `make steps` compares the conversion bench's step control
+eight voltages over 10 mismatch samples at tt, `make offset_samples` runs the offset bench over 100 samples at
+tt and prints the error budget's offset term (doc/offset_tt.txt), and `make steps` compares the conversion bench's step control
 with the tight setting at the three corners. `make power` splits the power by block, `make ramp` converts a
 fine ramp with the model at tt, and `make datasheet` redraws the datasheet's curves from the last `make check`
 and those records.
