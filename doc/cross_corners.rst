@@ -42,9 +42,11 @@ corner's own supply. The conversion bench also prints the rows that the specific
 (``error_typical``, ``power``). Their figures are listed here, but at a crossing we judge the error by the
 ``error`` row.
 
-Every block works at every crossing and every row is met. The figures below are from one run of
-``make cross``. That run came before the conversion bench moved to trtol=2 and before the SAR's reset release
-moved to the falling edge, and it has not been repeated since.
+Every block works at every crossing and every row is met. The figures below are from one run of ``make cross``
+(82 minutes, beside a CI run on the same cores) on the design of commit 5e248c3, with EN and START, the
+power-down devices in lux_bias and the plate bench loaded by the extracted core. The least gain and diode
+share now fall on other samples than in the record before. We have not traced that, but the likely cause is
+that the devices added to lux_bias's netlist shift the order of the mismatch draws.
 
 Gain at the fast, hot corner on the low supply
 ----------------------------------------------
@@ -61,7 +63,7 @@ branch's V_DS within 7 mV of the tail's at every corner and supply. The branch t
 current at tt, ss_cold and ff_hot, and on 1.62 V at ff and 85 C. VR takes its current from a mirror of its own,
 since a VR fed through the cascoded branch would have a state with no current. The PMOS diode is 11 % narrower
 than a source unit, which brings the diodes' share to 0.143 to 0.150 at every corner. At fast_hot_low_supply the
-least gain of 30 samples is now 6.60 and the nominal 7.06. The extra mirror adds 100 nA, about 0.18 uW at 1.8 V,
+least gain of 30 samples was then 6.60 and the nominal 7.06, and in the present record the least is 6.26. The extra mirror adds 100 nA, about 0.18 uW at 1.8 V,
 and the conversion bench now reads 1.64 uW at tt (part 1).
 
 slow_cold_nominal_rc
@@ -76,12 +78,12 @@ slow_cold_nominal_rc
      - Met
      - Run
    * - tail V_DS, nominal / least of 30 samples
-     - 0.144 / 0.140 V
+     - 0.145 / 0.141 V
      - ``tail_headroom``, at least 0.12 V
      - yes
-     - bias: slow_cold_nominal_rc, _sample_15
+     - bias: slow_cold_nominal_rc, _sample_3
    * - branch V_DS, nominal
-     - 0.148 V
+     - 0.149 V
      - none
      -
      - bias: slow_cold_nominal_rc
@@ -101,7 +103,7 @@ slow_cold_nominal_rc
      -
      - latch: slow_cold_nominal_rc
    * - input plate error after 150 us, worst
-     - -4.8 uV
+     - -5.4 uV
      - ``plate_settling``, within 0.47 mV
      - yes
      - plate: slow_cold_nominal_rc
@@ -111,20 +113,20 @@ slow_cold_nominal_rc
      - yes
      - plate: slow_cold_nominal_rc
    * - offset sigma, 30 samples
-     - 1.63 mV
+     - 1.59 mV
      - ``offset_sigma``, at most 3 mV
      - yes
      - offset: slow_cold_nominal_rc_sample_1 to 30
    * - preamplifier gain, nominal / least of 30 samples
-     - 9.42 / 8.44
+     - 9.42 / 7.93
      - ``preamp_gain``, at least 6
      - yes
-     - offset: slow_cold_nominal_rc, _sample_18
+     - offset: slow_cold_nominal_rc, _sample_3
    * - diode share, nominal / least of 30 samples
-     - 0.143 / 0.114
+     - 0.143 / 0.115
      - ``diode_share``, at least 0.10
      - yes
-     - offset: slow_cold_nominal_rc, _sample_15
+     - offset: slow_cold_nominal_rc, _sample_25
    * - input-referred noise, an estimate from .noise
      - 0.189 mV
      - ``noise_stretch``, at most 1 mV
@@ -146,7 +148,7 @@ slow_cold_nominal_rc
      - yes
      - conversion_slow_cold_nominal_rc: slow_cold_nominal_rc_part_1.0
    * - power
-     - 1.43 uW
+     - 1.44 uW
      - ``power``, at most 6 uW, given at tt
      - yes
      - conversion_slow_cold_nominal_rc: slow_cold_nominal_rc_part_1.0
@@ -163,10 +165,10 @@ fast_hot_low_supply
      - Met
      - Run
    * - tail V_DS, nominal / least of 30 samples
-     - 0.195 / 0.191 V
+     - 0.195 / 0.192 V
      - ``tail_headroom``, at least 0.12 V
      - yes
-     - bias: fast_hot_low_supply, _sample_15
+     - bias: fast_hot_low_supply, _sample_3
    * - branch V_DS, nominal
      - 0.202 V
      - none
@@ -188,7 +190,7 @@ fast_hot_low_supply
      -
      - latch: fast_hot_low_supply
    * - input plate error after 150 us, worst
-     - -11.0 uV
+     - -11.2 uV
      - ``plate_settling``, within 0.47 mV
      - yes
      - plate: fast_hot_low_supply
@@ -198,20 +200,20 @@ fast_hot_low_supply
      - yes
      - plate: fast_hot_low_supply
    * - offset sigma, 30 samples
-     - 1.72 mV
+     - 1.66 mV
      - ``offset_sigma``, at most 3 mV
      - yes
      - offset: fast_hot_low_supply_sample_1 to 30
    * - preamplifier gain, nominal / least of 30 samples
-     - 7.06 / 6.60
+     - 7.06 / 6.26
      - ``preamp_gain``, at least 6
      - yes
-     - offset: fast_hot_low_supply, _sample_18
+     - offset: fast_hot_low_supply, _sample_3
    * - diode share, nominal / least of 30 samples
      - 0.150 / 0.127
      - ``diode_share``, at least 0.10
      - yes
-     - offset: fast_hot_low_supply, _sample_15
+     - offset: fast_hot_low_supply, _sample_25
    * - input-referred noise, an estimate from .noise
      - 0.283 mV
      - ``noise_stretch``, at most 1 mV
@@ -242,7 +244,7 @@ slow_cold_low_rc
 ----------------
 
 Against slow_cold_nominal_rc, the low capacitance moves the attenuation from 0.484 to 0.481, raises the droop
-from 0.055 to 0.065 mV and lets the plate drivers settle about 12 % sooner. The other figures move by no more
+from 0.055 to 0.065 mV and lets the plate drivers settle about 10 % sooner (2313 against 2584 ns). The other figures move by no more
 than their last digit.
 
 .. list-table::
@@ -254,12 +256,12 @@ than their last digit.
      - Met
      - Run
    * - tail V_DS, nominal / least of 30 samples
-     - 0.144 / 0.140 V
+     - 0.145 / 0.141 V
      - ``tail_headroom``, at least 0.12 V
      - yes
-     - bias: slow_cold_low_rc, _sample_15
+     - bias: slow_cold_low_rc, _sample_3
    * - branch V_DS, nominal
-     - 0.148 V
+     - 0.149 V
      - none
      -
      - bias: slow_cold_low_rc
@@ -279,7 +281,7 @@ than their last digit.
      -
      - latch: slow_cold_low_rc
    * - input plate error after 150 us, worst
-     - -4.8 uV
+     - -5.0 uV
      - ``plate_settling``, within 0.47 mV
      - yes
      - plate: slow_cold_low_rc
@@ -289,20 +291,20 @@ than their last digit.
      - yes
      - plate: slow_cold_low_rc
    * - offset sigma, 30 samples
-     - 1.63 mV
+     - 1.62 mV
      - ``offset_sigma``, at most 3 mV
      - yes
      - offset: slow_cold_low_rc_sample_1 to 30
    * - preamplifier gain, nominal / least of 30 samples
-     - 9.42 / 8.44
+     - 9.42 / 7.93
      - ``preamp_gain``, at least 6
      - yes
-     - offset: slow_cold_low_rc, _sample_18
+     - offset: slow_cold_low_rc, _sample_3
    * - diode share, nominal / least of 30 samples
-     - 0.143 / 0.114
+     - 0.143 / 0.115
      - ``diode_share``, at least 0.10
      - yes
-     - offset: slow_cold_low_rc, _sample_15
+     - offset: slow_cold_low_rc, _sample_25
    * - input-referred noise, an estimate from .noise
      - 0.195 mV
      - ``noise_stretch``, at most 1 mV
@@ -324,7 +326,7 @@ than their last digit.
      - yes
      - conversion_slow_cold_low_rc: slow_cold_low_rc_part_1.0
    * - power
-     - 1.43 uW
+     - 1.44 uW
      - ``power``, at most 6 uW, given at tt
      - yes
      - conversion_slow_cold_low_rc: slow_cold_low_rc_part_1.0
@@ -344,7 +346,7 @@ fast_hot_high_rc
      - 0.200 / 0.196 V
      - ``tail_headroom``, at least 0.12 V
      - yes
-     - bias: fast_hot_high_rc, _sample_15
+     - bias: fast_hot_high_rc, _sample_3
    * - branch V_DS, nominal
      - 0.206 V
      - none
@@ -366,7 +368,7 @@ fast_hot_high_rc
      -
      - latch: fast_hot_high_rc
    * - input plate error after 150 us, worst
-     - -11.0 uV
+     - -12.6 uV
      - ``plate_settling``, within 0.47 mV
      - yes
      - plate: fast_hot_high_rc
@@ -376,20 +378,20 @@ fast_hot_high_rc
      - yes
      - plate: fast_hot_high_rc
    * - offset sigma, 30 samples
-     - 1.65 mV
+     - 1.66 mV
      - ``offset_sigma``, at most 3 mV
      - yes
      - offset: fast_hot_high_rc_sample_1 to 30
    * - preamplifier gain, nominal / least of 30 samples
-     - 7.09 / 6.62
+     - 7.09 / 6.28
      - ``preamp_gain``, at least 6
      - yes
-     - offset: fast_hot_high_rc, _sample_18
+     - offset: fast_hot_high_rc, _sample_3
    * - diode share, nominal / least of 30 samples
-     - 0.150 / 0.126
+     - 0.150 / 0.129
      - ``diode_share``, at least 0.10
      - yes
-     - offset: fast_hot_high_rc, _sample_15
+     - offset: fast_hot_high_rc, _sample_25
    * - input-referred noise, an estimate from .noise
      - 0.266 mV
      - ``noise_stretch``, at most 1 mV
@@ -406,7 +408,7 @@ fast_hot_high_rc
      - yes
      - conversion_fast_hot_high_rc: fast_hot_high_rc_part_1.0
    * - gate difference before sampling, worst
-     - 0.00005 LSB
+     - 0.00006 LSB
      - ``reset_spread``, within 0.1 LSB
      - yes
      - conversion_fast_hot_high_rc: fast_hot_high_rc_part_1.0

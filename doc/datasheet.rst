@@ -33,11 +33,12 @@ state.
        (``make ramp``) gives -0.61 to +0.48 LSB over the span, which includes the gain and DNL below.
    * - Offset, three sigma
      - ±1.27
-     - ±1.04
-     - ±1.08
+     - ±1.02
+     - ±1.07
      - Offset bench on the extracted core with schematic blocks. At tt 100 fixed-seed samples
        (``make offset_samples``, sigma 1.98 mV, doc/offset_tt.txt), at ss_cold and ff_hot 30 samples from
-       ``signoff sim signoff/lux_adc.toml offset --corner ss_cold,ff_hot --samples 30`` (1.62 and 1.68 mV).
+       ``signoff sim signoff/lux_adc.toml offset --corner ss_cold,ff_hot --samples 30`` (1.59 and 1.68 mV,
+       run build/lead/offset_corners).
        Without mismatch the offset is -0.10 to -0.13 mV, under 0.03 LSB.
    * - Gain from the extracted ratios, at full scale
      - -0.11
@@ -64,8 +65,8 @@ state.
        extracted core, since ngspice has no periodic noise analysis.
    * - Sum of the above
      - ±2.14
-     - ±1.86
-     - ±2.00
+     - ±1.84
+     - ±1.99
      - Worst-case sum.
    * - Limit of the specification
      - ±2
@@ -96,8 +97,9 @@ margin of about 2 LSB. The specification's typical row holds the transistors wit
 error is -0.47 to +0.33 LSB, and over 10 mismatch samples the error stays within -1.07 and +0.93 LSB. The
 one-point trim of offset and gain that the specification names as later work would take both terms out.
 
-The first 30 of the 100 samples give a sigma of 1.59 mV, against 1.65 mV from the 30 samples of the
-sign-off. We have not found whether the two runs draw different seeds or the design moved between them.
+The first 30 of the 100 samples give a sigma of 1.59 mV, the same as the 30 samples of ``make check``
+(1.586 mV). Before the power-down devices were added the sign-off's 30 samples gave 1.65 mV, most likely
+because the added devices shift the order of the mismatch draws.
 
 Ports
 -----
@@ -239,14 +241,16 @@ benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host
      - 952
 
 The powerdown bench runs the converter, takes EN low in the MSB trial, and averages each supply over two
-clock periods 0.75 ms later (``signoff sim signoff/lux_adc.toml powerdown``, runs build/lead/pd_tt and
-build/lead/pd_corners, schematic front end and logic with the extracted core). The kit's flip-flops set the
+clock periods 0.75 ms later (powerdown bench of ``make check``, schematic front end and logic with the
+extracted core). The kit's flip-flops set the
 floor at ff_hot, where they leak 18.8 nA. The project's rows hold the total to 5 nA at tt and ss_cold and to a
 tenth of the running current at ff_hot.
 
 A single conversion of 0.290 V from idle and back takes 1.52 nJ at tt, 1.33 nJ at ss_cold and 1.75 nJ at
-ff_hot, from START's rise to the return to power-down, and gives code 62 at each corner (single bench, runs
-build/lead/single and build/lead/single_corners, schematic front end and logic with the extracted core). The
+ff_hot, from START's rise to the return to power-down, and gives code 62 at each corner (single bench of
+``make check``, and at ss_cold and ff_hot, where its energy row does not hold, ``signoff sim
+signoff/lux_adc.toml single``, run build/lead/single_corners; schematic front end and logic with the
+extracted core). The
 same runs read the idle power over one clock period before the wake, 9.2 nW at tt, 6.1 nW at ss_cold and
 43.7 nW at ff_hot. At 10 S/s the average power is then 24.3 nW at tt, against a goal of 30 nW.
 
@@ -259,7 +263,7 @@ request to EOC that the logic bench counts around the model, and with START held
 draws 1.64 uW at 1 kS/s.
 
 The first conversion after a power-down of 205 us converts 0.910 V to code 194 at every corner, -0.13 LSB
-(wake bench, run build/lead/wake_corners and build/lead/wake, same netlists). EOC comes 12 periods after EN
+(wake bench of ``make check``, same netlists). EOC comes 12 periods after EN
 rises there.
 
 Transfer curve
@@ -300,7 +304,7 @@ of the extracted core therefore gets its own draw.
 
 .. image:: offset_histogram.png
 
-The input-referred offset of the 30 samples at tt (offset bench of ``make check``) has a sigma of 1.65 mV,
+The input-referred offset of the 30 samples at tt (offset bench of ``make check``) has a sigma of 1.59 mV,
 against the specification's 3 mV.
 
 Power

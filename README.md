@@ -95,7 +95,7 @@ that printed the figure, under build/signoff/lux_adc/spec/.
 | error_typical | within 2 LSB | -0.47 to +0.33 LSB | tt, four parts | extracted | conversion |
 | error | within 4 LSB | -0.47 to +0.33 LSB | each corner, four parts | extracted | conversion |
 | stack_error | within 3 LSB | -0.51 to +0.33 LSB | each corner, three parts | extracted | stack |
-| offset_sigma | at most 3 mV | 1.65 mV | tt, 30 samples | extracted | offset |
+| offset_sigma | at most 3 mV | 1.59 mV | tt, 30 samples | extracted | offset |
 | droop | within 2.3 mV | -0.064 to +0.065 mV | ff_hot at 1.62 and 1.98 V | extracted | droop |
 | power | at most 6 uW | 1.64 uW | tt | extracted | conversion |
 | power_stretch | at most 3 uW | 1.64 uW | tt | extracted | conversion |
@@ -125,9 +125,9 @@ same run.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| preamp_gain | at least 6 | 7.09 to 9.42 over the corners, 7.56 least of 30 samples at tt | offset |
-| preamp_gain_low_supply | at least 6 | 6.60 least of 30 samples at ff, 85 C and 1.62 V | offset |
-| diode_share | at least 0.10 | 0.143 to 0.150 over the corners, 0.121 least of 30 samples at tt | offset |
+| preamp_gain | at least 6 | 7.09 to 9.42 over the corners, 7.16 least of 30 samples at tt | offset |
+| preamp_gain_low_supply | at least 6 | 6.26 least of 30 samples at ff, 85 C and 1.62 V | offset |
+| diode_share | at least 0.10 | 0.143 to 0.150 over the corners, 0.122 least of 30 samples at tt | offset |
 | latch_decisions | no error | 0 errors on +0.5 mV and -0.5 mV, and Q holds through each reset | latch |
 | tail_headroom | at least 0.12 V | 0.144 V at ss_cold, 0.170 V least of 30 samples at tt | bias |
 | plate_settling | within 0.47 mV | 11 uV worst | plate |
@@ -140,9 +140,10 @@ same run.
 
 The modes have rows of the project's own, run by the powerdown, wake and single benches at the three corners.
 Each of these benches feeds IBIAS from a host's PMOS mirror set to 100 nA, since an ideal source would drive
-the open pin to some 100 V in power-down. The figures below come from `signoff sim signoff/lux_adc.toml BENCH`
-at each corner (runs build/lead/pd_tt, pd_corners, wake_corners, single and single_corners), with the front
-end and the logic as schematics and the core extracted.
+the open pin to some 100 V in power-down. The figures below come from the sign-off run of `make check`, and
+those at corners where a row does not hold from `signoff sim signoff/lux_adc.toml BENCH` at that corner (runs
+build/lead/pd_corners and build/lead/single_corners), with the front end and the logic as schematics and the
+core extracted. Both gave the same figures where they overlap.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
