@@ -284,3 +284,14 @@ gate, and CLK arrives first by a flip-flop's clock-to-output delay, about 0.3 ns
 a reading of the flow's report. Were it ever the other way round, LATCH_CLK would dip for a fraction of a
 nanosecond at the start of period 0. The latch decides again on every falling edge after that, so such a
 decision would be overwritten three times before the MSB is registered.
+
+Conversion runs past their time-out after the modes went in
+-----------------------------------------------------------
+
+The first model bench run after EN and START went in stopped on part 2 at the bench's 10-minute time-out, and
+part 2 alone then took 9 min 22 s. The logic grew from 26 flip-flops and 65 other cells to 33 and 98 for the
+synchronizers, the clock gate and the wake state, and every one of them is simulated as transistors, so each
+time point of a conversion run costs more. In the first fresh-clone CI run after the change, with ``make
+cross`` on two more cores, the 25 two-conversion runs took 645 to 821 s. The conversion, stack, model and mode
+benches now stop a run as hung only after 20 minutes. The 7 minutes that we aim at for such a run stays open
+in the list of pending items, and a faster step control would have to be checked with ``make steps`` first.
