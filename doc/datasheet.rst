@@ -38,7 +38,7 @@ state.
      - Offset bench on the extracted core with schematic blocks. At tt 100 fixed-seed samples
        (``make offset_samples``, sigma 1.98 mV, doc/offset_tt.txt), at ss_cold and ff_hot 30 samples from
        ``signoff sim signoff/lux_adc.toml offset --corner ss_cold,ff_hot --samples 30`` (1.59 and 1.68 mV,
-       run build/lead/offset_corners).
+       run build/runs/offset_corners).
        Without mismatch the offset is -0.10 to -0.13 mV, under 0.03 LSB.
    * - Gain from the extracted ratios, at full scale
      - -0.11
@@ -249,7 +249,7 @@ tenth of the running current at ff_hot.
 A single conversion of 0.290 V from idle and back takes 1.52 nJ at tt, 1.33 nJ at ss_cold and 1.75 nJ at
 ff_hot, from START's rise to the return to power-down, and gives code 62 at each corner (single bench of
 ``make check``, and at ss_cold and ff_hot, where its energy row does not hold, ``signoff sim
-signoff/lux_adc.toml single``, run build/lead/single_corners; schematic front end and logic with the
+signoff/lux_adc.toml single``, run build/runs/single_corners; schematic front end and logic with the
 extracted core). The
 same runs read the idle power over one clock period before the wake, 9.2 nW at tt, 6.1 nW at ss_cold and
 43.7 nW at ff_hot. At 10 S/s the average power is then 24.3 nW at tt, against a goal of 30 nW.

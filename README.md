@@ -142,7 +142,7 @@ The modes have rows of the project's own, run by the powerdown, wake and single 
 Each of these benches feeds IBIAS from a host's PMOS mirror set to 100 nA, since an ideal source would drive
 the open pin to some 100 V in power-down. The figures below come from the sign-off run of `make check`, and
 those at corners where a row does not hold from `signoff sim signoff/lux_adc.toml BENCH` at that corner (runs
-build/lead/pd_corners and build/lead/single_corners), with the front end and the logic as schematics and the
+build/runs/pd_corners and build/runs/single_corners), with the front end and the logic as schematics and the
 core extracted. Both gave the same figures where they overlap.
 
 | Row | Limit | Result | Where | Bench |
