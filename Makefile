@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lux_adc.toml
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all core sar layout picture update test check convert steps mismatch offset_samples cross power ramp datasheet clean
+.PHONY: all core sar cosim layout picture update test check convert steps cosim_check mismatch offset_samples cross power ramp datasheet clean
 
-all: core sar
+all: core sar cosim
 
 # Generated netlists are built under build/ and committed under spice/.
 # The sign-off compares the two, so run 'make update' after changing a generator or the RTL.
@@ -19,6 +19,13 @@ sar:
 	mkdir -p build/sar
 	TMPDIR=/tmp yosys -q -s scripts/synth_sar.ys
 	$(PYTHON) scripts/sar_netlist.py build/sar/lux_sar.v $(CELL_SPICE) build/sar/lux_sar.spice
+
+# lux_sar's gate netlist compiled for the co-simulated benches, against the kit's functional cell models
+# with a unit delay in each cell, so that no flip-flop samples a neighbour's new output on its own edge
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+cosim: sar
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s lux_sar_cosim -o build/sar/lux_sar_cosim.vvp \
+	  rtl/lux_sar_cosim.sv $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v build/sar/lux_sar.v
 
 # the drawn core: one Magic Tcl script writes build/gds/lux_fgcore.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -57,12 +64,27 @@ steps: all layout
 	mkdir -p build/steps
 	for setting in 0 1; do \
 	  $(SIGNOFF) sim studies/lux_adc_steps.toml conversion --corner $(STEP_CORNERS) --at part=1,2,3,4 \
-	    --at tight_steps=$$setting -j 4 --out build/steps/tight_$$setting >build/steps/tight_$$setting.txt 2>&1; \
+	    --at tight_steps=$$setting -j 8 --out build/steps/tight_$$setting >build/steps/tight_$$setting.txt 2>&1; \
 	  status=$$?; cat build/steps/tight_$$setting.txt; [ $$status -eq 0 ] || exit $$status; \
 	  for run in build/steps/tight_$$setting/spec/conversion/*/; do \
 	    echo "$$run: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
 	  done | tee -a build/steps/tight_$$setting.txt; \
 	done
+
+# the conversion bench's parts at the three corners with lux_sar co-simulated (conversion) and on transistors
+# (power), outside CI; doc/cosim_check.txt keeps a record of it
+COSIM_CORNERS := tt,ss_cold,ff_hot
+cosim_check: all layout
+	mkdir -p build/cosim_check
+	status=0; \
+	for bench in conversion power; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(COSIM_CORNERS) --at part=1,2,3,4 -j 8 \
+	    --out build/cosim_check/$$bench >build/cosim_check/$$bench.txt 2>&1 || status=1; \
+	  cat build/cosim_check/$$bench.txt; \
+	done; \
+	$(PYTHON) scripts/cosim_check.py build/cosim_check/conversion build/cosim_check/power \
+	  >build/cosim_check/record.txt || status=1; \
+	cat build/cosim_check/record.txt; exit $$status
 
 # mismatch of the whole converter, outside CI: four conversion parts over 10 fixed-seed samples at tt
 mismatch: all layout
@@ -112,7 +134,7 @@ cross:
 # power by block at tt, outside CI: each supply's average over the second conversion of 0.690 then 0.530 V
 power: all layout
 	mkdir -p build/power
-	$(SIGNOFF) sim studies/lux_adc_power.toml power --corner tt --out build/power/runs >build/power/power.txt 2>&1; \
+	$(SIGNOFF) sim studies/lux_adc_power.toml power_blocks --corner tt --out build/power/runs >build/power/power.txt 2>&1; \
 	status=$$?; cat build/power/power.txt; exit $$status
 
 # the model's ramp at tt on the extracted core without mismatch, for the datasheet's transfer curve

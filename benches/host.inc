@@ -1,5 +1,3 @@
-* the host's registers and the step control around lux_adc's clock, whose first edge is first_edge
-
 * the host's registers on D and EOC, on their own supply
 * Only their input load matters here, so their clock is held low and they never toggle.
 vhost host 0 {vdd}
@@ -12,19 +10,3 @@ xhost5 0 d5 0 0 host host q5 sky130_fd_sc_hd__dfxtp_1
 xhost6 0 d6 0 0 host host q6 sky130_fd_sc_hd__dfxtp_1
 xhost7 0 d7 0 0 host host q7 sky130_fd_sc_hd__dfxtp_1
 xhost8 0 eoc 0 0 host host q8 sky130_fd_sc_hd__dfxtp_1
-
-* step control for the kit's flip-flops
-* Their netlists carry no parasitics, so their inner nodes are a fraction of a femtofarad. The charge
-* tolerance must suit such nodes. Breakpoints 1 us, 100 ns, 10 ns and 1 ns ahead of every clock edge shrink
-* the step before the edge, and eight more from 0.5 to 8 ns after it keep it short while the flip-flops
-* switch. Entering an edge from a long step, or leaving it with a step that a loose truncation tolerance
-* lets grow, the integrator flips their latches on the wrong edge. At trtol's default of 7 that still
-* happened in one of the four parts at tt, so we run at trtol=2, which make steps compares with trtol=0.5
-* at the three corners.
-.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=2
-vsteps steps 0 pulse(0 1 {first_edge - 1u} 0.9u 0.009u 0.09u 50u)
-rsteps steps 0 1meg
-vafter1 after1 0 pulse(0 1 {first_edge + 0.5n} 1n 1.5n 3n 50u)
-rafter1 after1 0 1meg
-vafter2 after2 0 pulse(0 1 {first_edge + 1n} 1n 2n 4n 50u)
-rafter2 after2 0 1meg

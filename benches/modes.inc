@@ -26,7 +26,7 @@ rrst rst_source rst_n 1k
 ren en_source en 1k
 rstart start_source start 1k
 
-* the host's registers and the step control
+* the host's registers; each deck adds the step control of its logic's view
 .param first_edge = 2u
 .include $ROOT/benches/host.inc
 

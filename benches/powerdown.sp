@@ -3,6 +3,7 @@ powerdown: lux_adc converting, then EN low, and each supply's current in power-d
 * the logic's share of the power-down current can be read apart.
 .include $ROOT/spice/lux_frontend.spice
 .include $ROOT/benches/modes.inc
+.include $ROOT/benches/logic_cells.inc
 
 vfrontend vdd vdd_frontend 0
 vlogic vdd vdd_logic 0

@@ -6,6 +6,7 @@ single: one conversion on request, from power-down and back to it
 .include $ROOT/spice/lux_frontend.spice
 .include $ROOT/spice/lux_adc.spice
 .include $ROOT/benches/modes.inc
+.include $ROOT/benches/logic_cells.inc
 
 vadc vdd vdd_adc 0
 xadc vdd_adc 0 vref ibias in clk rst_n en start d0 d1 d2 d3 d4 d5 d6 d7 eoc lux_adc

@@ -1,5 +1,9 @@
 stack: lux_adc on the photodiode stack at two light levels, beside an unloaded copy of the stack
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/logic_cosim.inc
+
+xsar clk rst_n vdd vdd cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 bias_en latch_clk
++ d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd_logic 0 lux_sar_cosim
 
 * photodiode stack, three diodes in open-circuit mode
 * IS is set at -40 C so that the three give 1.1 V at 10 uA there.
@@ -32,7 +36,7 @@ dopen3 r2 0 photodiode
 .control
 set num_threads=1
 if tight_steps > 0
-  option trtol=0.5
+  option trtol=0.5 chgtol=1e-16
 end
 tran 10u 2.25m
 
@@ -40,15 +44,15 @@ let half = vsupply / 2
 let lsb = 1.2 / 256
 * FG swing for one LSB at the input, at the architecture's attenuation of 0.49
 let fg_lsb = 0.49 * lsb
-let fgreset = v(xadc.xfront.xcore.fga) - v(xadc.xfront.vr)
-let dummyreset = v(xadc.xfront.xcore.fgd) - v(xadc.xfront.vr)
-let fgspread = v(xadc.xfront.xcore.fga) - v(xadc.xfront.xcore.fgd)
+let fgreset = v(xfront.xcore.fga) - v(xfront.vr)
+let dummyreset = v(xfront.xcore.fgd) - v(xfront.vr)
+let fgspread = v(xfront.xcore.fga) - v(xfront.xcore.fgd)
 let k = 1
 while k <= 2
   let teoc = -1
   let tsample = -1
   meas tran teoc when v(eoc)=$&half rise=$&k
-  meas tran tsample when v(xadc.rst_fg)=$&half fall=$&k
+  meas tran tsample when v(rst_fg)=$&half fall=$&k
   if teoc < 0
     echo "stack: EOC did not rise for conversion $&k"
     quit 1

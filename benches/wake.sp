@@ -1,11 +1,15 @@
 wake: lux_adc powered down from the start, EN rising after 205 us, and the first conversion after it
 * START is held high, so the conversion follows EN alone. The operating point is solved with EN low, which
 * is the power-down fully settled, with VR and both gates pulled to VDD.
+* The logic is co-simulated, and the front end and the logic are wired as lux_adc wires them.
 .include $ROOT/spice/lux_frontend.spice
-.include $ROOT/spice/lux_adc.spice
 .include $ROOT/benches/modes.inc
+.include $ROOT/benches/logic_cosim.inc
 
-xadc vdd 0 vref ibias in clk rst_n en start d0 d1 d2 d3 d4 d5 d6 d7 eoc lux_adc
+xfront vdd vdd 0 vref ibias bias_en in latch_clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6
++ dacn7 cmp lux_frontend
+xsar clk rst_n en start cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 bias_en latch_clk
++ d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd 0 lux_sar_cosim
 
 ven en_source 0 pwl(0 0 205u 0 205.005u {vdd})
 vstart start_source 0 {vdd}
@@ -17,7 +21,7 @@ rin in_source in 1meg
 cin in 0 4p
 
 .csparam vinput={vinput}
-.ic v(xadc.cmp)=0 v(xadc.xfront.cmpb)={vdd}
+.ic v(cmp)=0 v(xfront.cmpb)={vdd}
 .save v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 
 .control

@@ -78,13 +78,15 @@ state.
      - not run
      - not run
      - ``make mismatch``, eight voltages over 10 fixed-seed samples, every block as transistors with the
-       extracted core (runs build/mismatch/runs and build/mismatch/part3, doc/mismatch.rst).
+       extracted core (runs build/mismatch/runs and build/mismatch/part3, doc/mismatch.rst), run before the
+       logic was co-simulated.
    * - Converter without mismatch
      - -0.47 to +0.33
      - -0.47 to +0.33
      - -0.47 to +0.33
-     - Conversion bench of ``make check``, eight voltages, every block as transistors with the extracted
-       core. The codes are the same at all three corners.
+     - Conversion bench of ``make check``, eight voltages, every analog block as transistors with the
+       extracted core and the logic co-simulated from its gate netlist. The codes are the same at all three
+       corners, and the same as with the logic on transistors (doc/cosim_check.txt).
 
 The offset dominates, and with the gain from C_IN against the DAC it is one of two contributions that grow with
 mismatch. Over 100 samples at tt its sigma is 1.98 mV, and the upper end of that sigma's 95 % confidence
@@ -263,8 +265,8 @@ request to EOC that the logic bench counts around the model, and with START held
 draws 1.64 uW at 1 kS/s.
 
 The first conversion after a power-down of 205 us converts 0.910 V to code 194 at every corner, -0.13 LSB
-(wake bench of ``make check``, same netlists). EOC comes 12 periods after EN
-rises there.
+(wake bench of ``make check``, schematic front end and extracted core, logic co-simulated). EOC comes 12
+periods after EN rises there.
 
 Transfer curve
 --------------
@@ -272,7 +274,7 @@ Transfer curve
 The model is a real-number SystemVerilog module (model/lux_adc_model.sv) driven by lux_sar's RTL. Its
 capacitances come from the extracted core's netlist, and its offset, attenuation and droop from a trip-point
 run and a leakage run at the same corner. At tt the model bench converts the eight bench voltages with the
-transistors and with the model, both in the same run, and the two give the same code on all eight
+transistors, the logic co-simulated, and with the model, both in the same run, and the two give the same code on all eight
 (model_agreement 0 LSB, ``make check``).
 
 .. image:: transfer.png
@@ -310,8 +312,8 @@ against the specification's 3 mV.
 Power
 -----
 
-The converter draws 1.64 uW at tt, 1.8 V and 27 C at 1 kS/s, reference charge included (conversion bench of
-``make check``, against 6 uW). The preamplifier's 0.5 uA tail takes about half of it.
+The converter draws 1.64 uW at tt, 1.8 V and 27 C at 1 kS/s, reference charge included (power bench of
+``make check``, which runs the conversion bench's four parts with the logic on transistors, against 6 uW). The preamplifier's 0.5 uA tail takes about half of it.
 
 .. image:: power_breakdown.png
 

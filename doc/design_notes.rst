@@ -295,3 +295,88 @@ time point of a conversion run costs more. In the first fresh-clone CI run after
 cross`` on two more cores, the 25 two-conversion runs took 645 to 821 s. The conversion, stack, model and mode
 benches now stop a run as hung only after 20 minutes. The 7 minutes that we aim at for such a run stays open
 in the list of pending items, and a faster step control would have to be checked with ``make steps`` first.
+
+Co-simulated logic left the gates floating at the operating point
+-----------------------------------------------------------------
+
+d_cosim sets each of its outputs to 0 when it loads and moves them only once the transient has begun. With the
+gate netlist's own outputs at its ports, the operating point of the first co-simulated conversion run saw
+RST_FG, SAMPLE and every DACN low, so both floating gates were open with no DC path, and the Icarus side
+reached the reset levels only at the first time step, 100 ns in, with two warnings of an impossible output
+delay. The module that d_cosim runs (rtl/lux_sar_cosim.sv) now takes RST_FG, HALFN and DACN out inverted, and
+the kit inverter at each pin of spice/lux_sar_cosim.spice undoes that. At the operating point every pin then
+sits at the level of a reset with EN low, which is the settled power-down with both gates on VR. The wake
+bench starts from exactly that state. The conversion and stack benches wake in the first nanoseconds, 300 us
+before their first sampling edge, and a breakpoint source in benches/logic_cosim.inc keeps the first steps
+inside the few unit delays that the logic takes to get there.
+
+Co-simulation reversed time at the clock edges
+----------------------------------------------
+
+With the breakpoints ahead of the clock edges taken out, every co-simulated conversion run failed with
+"time reversal in Icarus Shim VPI". Icarus runs ahead to the end of each step that ngspice tries, and
+ngspice then rejected steps across the edges, where the kit cells at the pins and the latch switch. The
+breakpoints 1 us to 1 ns ahead of each edge bring the step down before the edge, and no run since has
+reversed. The breakpoints after the edge, which the kit's flip-flops needed, made no difference here and were
+left out.
+
+Trapezoidal rule moved two codes at ff_hot
+------------------------------------------
+
+Co-simulated with the trapezoidal rule and the breakpoints ahead of the edges, a conversion run took 21 to 35
+s, but at ff_hot part 1 read code 10 for 0.050 V and part 2 code 216 for 1.010 V, where the transistor runs
+give 11 and 215. 1.010 V lies 0.03 LSB and 0.050 V 0.17 LSB from a code transition, so a fraction of a
+millivolt of integration error decides them. With gear integration all 24 codes of the three corners agree
+with the transistor runs, in 33 to 49 s a run with eight runs on the machine. Both were copies of the
+conversion deck with only the step control changed, run by ``signoff sim`` at the three corners (runs
+build/exp/run_l and build/exp/run_j, not kept in the project).
+
+Charge tolerance for the transistor flip-flops
+----------------------------------------------
+
+The charge tolerance of 1e-16 C that the kit's flip-flops need tripled the time points of a co-simulated run
+(15,800 against 6,900 at tt part 1, with breakpoints on both sides of the edges) and changed no code or EOC
+time, and the reset spread by under 1e-6 LSB. The
+co-simulated benches run at the default, and ``make steps`` compares them with the tight setting. ngspice
+also caps trtol at 1 whenever XSPICE devices are present ("Reducing trtol to 1 for xspice 'A' devices"), so
+the trtol of 2 that the transistor benches use would have no effect there.
+
+A co-simulation that does not load
+----------------------------------
+
+A run whose d_cosim model names a compiled file that does not exist was read once (conversion deck at tt, part
+1, 1.25 ms). Icarus prints "Unable to open input file", the instance warns "mismatched XSPICE/co-simulator
+input counts: 5/0" and "output counts: 22/0", and every output stays at d_cosim's starting 0. The pins then
+hold the power-down levels, no conversion starts, and the bench stops with "EOC did not rise for conversion
+1", so the run fails. The same warnings appear when one ngspice session runs a second analysis on the same
+instance ("This VVP simulation has already run and can not be reused"), which is why no deck runs an
+operating point before its transient.
+
+Step control of the co-simulated benches
+----------------------------------------
+
+``make steps`` ran the conversion bench's four parts at tt, ss_cold and ff_hot with lux_sar co-simulated,
+once at the bench's setting (gear, the default tolerances, breakpoints ahead of each clock edge) and once with
+trtol=0.5 and a charge tolerance of 1e-16 C added, eight runs at a time on the 8 cores (runs build/steps,
+schematic blocks with the extracted core). The 24 codes agree exactly, every EOC comes at 1150.01 and
+2150.01 us in both, and no run reversed time or warned of an output delay. The reset spread differs by under
+1e-5 LSB and the VDD current less the logic's by under 0.8 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Codes (parts 1 to 4)
+     - Run time, tt
+     - Run time, ss_cold
+     - Run time, ff_hot
+   * - the bench's
+     - 11 245, 215 45, 79 181, 147 113
+     - 45 to 53 s
+     - 44 to 51 s
+     - 38 to 49 s
+   * - tight
+     - the same
+     - 123 to 133 s
+     - 121 to 137 s
+     - 102 to 114 s

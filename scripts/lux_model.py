@@ -35,20 +35,64 @@ def run_folder():
     return folder
 
 
-def compose_deck(deck, header, netlist, params=None, kit_cells_file=None):
-    """A bench deck with the run's models and cells after its title line, and any kit cells it adds."""
+def compose_deck(deck, header, netlist, params=None, kit_cells_file=None, root=ROOT):
+    """A bench deck with the run's models and cells after its title line, any kit cells that it adds, and the
+    project's files that it includes written in place."""
     try:
         lines = Path(deck).read_text(encoding="utf-8").splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise RunError(f"cannot read {deck}: {error}") from error
     if not lines:
         raise RunError(f"{deck} is empty")
-    body = "\n".join(lines[1:])
+    body = inline_includes("\n".join(lines[1:]), root)
     added = [f".include {header}", f".include {netlist}"]
     if kit_cells_file:
         added.append(f".include {kit_cells_file}")
     added += [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join([lines[0]] + added + [body]) + "\n"
+
+
+INCLUDE_LINE = re.compile(r"^\.include\s+\$ROOT/(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
+def inline_includes(text, root=ROOT, parents=()):
+    """The text with every project file that it includes as $ROOT/... written in place, at any depth.
+    A d_cosim model line names its compiled logic from $ROOT, which ngspice does not expand, and a
+    .control block may stand in an included file."""
+
+    def included(match):
+        name = match.group(1)
+        if name in parents:
+            raise RunError(f"{name} includes itself")
+        try:
+            text = (Path(root) / name).read_text(encoding="utf-8")
+        except (OSError, UnicodeDecodeError) as error:
+            raise RunError(f"cannot read {name}: {error}") from error
+        return inline_includes(text, root, parents + (name,)).rstrip("\n")
+
+    return INCLUDE_LINE.sub(included, text)
+
+
+COSIM_FILE = re.compile(r'^(\.model\s.*\bsim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")', re.IGNORECASE | re.MULTILINE)
+
+
+def link_cosim(text, folder, root=ROOT):
+    """The deck with each compiled logic that a d_cosim model names under $ROOT reached through a link in
+    the run folder. ngspice lowers the case of that path, so the link's name is lower case."""
+    count = 0
+
+    def link(match):
+        nonlocal count
+        target = Path(root) / match.group(2)
+        if not target.is_file():
+            raise RunError(f"the co-simulated logic {match.group(2)} is not built (make cosim)")
+        place = Path(folder) / f"cosim{count}.vvp"
+        count += 1
+        place.unlink(missing_ok=True)
+        place.symlink_to(target.resolve())
+        return f"{match.group(1)}./{place.name}{match.group(3)}"
+
+    return COSIM_FILE.sub(link, text)
 
 
 KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)", re.IGNORECASE)
@@ -117,7 +161,7 @@ def parse_figures(text):
 
 def start_ngspice(deck_text, folder, name):
     deck = Path(folder) / f"{name}.sp"
-    deck.write_text(deck_text, encoding="utf-8")
+    deck.write_text(link_cosim(deck_text, folder), encoding="utf-8")
     log = open(Path(folder) / f"{name}.log", "w", encoding="utf-8")
     # Included files name the project's root as $ROOT, which ngspice reads from the environment.
     environment_with_root = dict(os.environ, ROOT=str(ROOT))

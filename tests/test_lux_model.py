@@ -45,11 +45,47 @@ def test_figure_printed_twice_fails_where_once_is_expected():
 def test_deck_keeps_its_title_first(tmp_path):
     deck = tmp_path / "bench.sp"
     deck.write_text("bench title\n.include $ROOT/benches/frontend.inc\n.end\n")
-    text = lux_model.compose_deck(deck, "/run/header.spice", "/run/cells.spice", {"part": 3})
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/frontend.inc").write_text("* front end\nvdd vdd 0 1.8\n")
+    text = lux_model.compose_deck(deck, "/run/header.spice", "/run/cells.spice", {"part": 3}, root=tmp_path)
     lines = text.splitlines()
     assert lines[0] == "bench title"
     assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice", ".param part=3"]
-    assert lines[4] == ".include $ROOT/benches/frontend.inc"
+    assert lines[4:] == ["* front end", "vdd vdd 0 1.8", ".end"]
+
+
+def test_includes_inlined_at_any_depth(tmp_path):
+    (tmp_path / "a.inc").write_text("* a\n.include $ROOT/b.inc\nra 1 0 1k\n")
+    (tmp_path / "b.inc").write_text("rb 2 0 2k\n")
+    text = lux_model.inline_includes("title\n.include $ROOT/a.inc\n.end\n", tmp_path)
+    assert text.splitlines() == ["title", "* a", "rb 2 0 2k", "ra 1 0 1k", ".end"]
+
+
+def test_missing_or_circular_include_fails(tmp_path):
+    with pytest.raises(RunError):
+        lux_model.inline_includes(".include $ROOT/none.inc\n", tmp_path)
+    (tmp_path / "loop.inc").write_text(".include $ROOT/loop.inc\n")
+    with pytest.raises(RunError):
+        lux_model.inline_includes(".include $ROOT/loop.inc\n", tmp_path)
+
+
+def test_cosim_logic_reached_through_a_link(tmp_path):
+    root = tmp_path / "Project"
+    (root / "build/sar").mkdir(parents=True)
+    (root / "build/sar/Logic.vvp").write_text("compiled")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    deck = 'title\n.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/Logic.vvp"]\nr1 1 0 1k\n'
+    text = lux_model.link_cosim(deck, folder, root)
+    assert '.model logic d_cosim simulation="ivlng" sim_args=["./cosim0.vvp"]' in text.splitlines()
+    assert (folder / "cosim0.vvp").read_text() == "compiled"
+    assert lux_model.link_cosim("title\nr1 1 0 1k\n", folder, root) == "title\nr1 1 0 1k\n"
+
+
+def test_cosim_logic_not_built_fails(tmp_path):
+    deck = '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/none.vvp"]\n'
+    with pytest.raises(RunError):
+        lux_model.link_cosim(deck, tmp_path, tmp_path)
 
 
 def test_missing_deck_fails(tmp_path):

@@ -1,0 +1,1 @@
+cd run && ngspice -b run.sp
