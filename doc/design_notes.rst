@@ -336,10 +336,10 @@ Charge tolerance for the transistor flip-flops
 
 The charge tolerance of 1e-16 C that the kit's flip-flops need tripled the time points of a co-simulated run
 (15,800 against 6,900 at tt part 1, with breakpoints on both sides of the edges) and changed no code or EOC
-time, and the reset spread by under 1e-6 LSB. The
-co-simulated benches run at the default, and ``make steps`` compares them with the tight setting. ngspice
-also caps trtol at 1 whenever XSPICE devices are present ("Reducing trtol to 1 for xspice 'A' devices"), so
-the trtol of 2 that the transistor benches use would have no effect there.
+time, and the reset spread by under 1e-6 LSB. The co-simulated benches run at the default, and ``make
+steps`` compares them with the tight setting. ngspice also caps trtol at 1 whenever XSPICE devices are
+present ("Reducing trtol to 1 for xspice 'A' devices"), so the trtol of 2 that the transistor benches use
+would have no effect there.
 
 A co-simulation that does not load
 ----------------------------------

@@ -208,10 +208,12 @@ see a kit cell's edges and drive at every corner, and no ideal source drives the
 | power, powerdown, single | transistors | they measure the logic's current, running and leaking, and they show the whole converter with its logic on transistors converting at every corner |
 
 On transistors the logic's 131 cells are 1,496 MOSFETs, against 75 in the 27 kit cells at the pins of the
-co-simulated view, and the kit's cells, which carry no parasitics, set most of a run's time points. A two-conversion run on transistors takes about 12
-minutes with the 8 cores busy, and co-simulated 40 to 50 s. `make cosim_check` runs the conversion bench's
-four parts at the three corners once with each view, and doc/cosim_check.txt keeps its record: the codes,
-the EOC times, the VDD current less the logic's and each run's time. The co-simulated benches use a lighter
+co-simulated view, and the kit's cells, which carry no parasitics, set most of a run's time points. `make
+cosim_check` runs the conversion bench's four parts at the three corners once with each view, and
+doc/cosim_check.txt keeps its record: the codes, the EOC times, the VDD current less the logic's and each
+run's time. In its run the 24 codes agree, every EOC comes within 0.01 us of the other view's, and the VDD
+current less the logic's agrees within 0.82 %. A two-conversion run took 577 to 721 s on transistors and 26
+to 36 s co-simulated, 19 to 24 times faster, with the 8 cores busy. The co-simulated benches use a lighter
 step control than the transistor ones (benches/logic_cosim.inc against benches/logic_cells.inc), and
 `make steps` compares it with a tight setting. doc/design_notes.rst says why each part of it is there.
 
