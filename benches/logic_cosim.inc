@@ -11,5 +11,5 @@ vsteps steps 0 pulse(0 1 {first_edge - 1u} 0.9u 0.009u 0.09u 50u)
 rsteps steps 0 1meg
 
 * The logic leaves its power-down levels a few cell delays into the run, which the first step must not pass.
-vstart start_steps 0 pwl(0 0 0.5n 1 1n 0 2n 1 4n 0 8n 1 16n 0)
-rstart start_steps 0 1meg
+vwake wake_steps 0 pwl(0 0 0.5n 1 1n 0 2n 1 4n 0 8n 1 16n 0)
+rwake wake_steps 0 1meg
