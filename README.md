@@ -260,15 +260,21 @@ and those records.
 
 ## Run times
 
-A run of `.ci/run` on a fresh clone with an empty HOME took 3210 s (53.5 minutes) on 8 cores and ended with
-SIGNOFF PASS for both configurations. lux_adc's spec phase took 2660 s and its faults 529 s. That misses the 30
-minutes aimed at, and it is listed in signoff/pending. An earlier run of the same design, beside `make cross` on
-two more cores, took 3530 s. The conversion, stack and model benches dominate. Their 25 two-conversion runs took
-536 to 663 s each, side by side, against the 7 minutes aimed at (also listed), since the logic grew with EN and
-START. The powerdown, wake and single benches add 9 runs of 270 to 577 s. An offset sample takes about 20 s,
-and DRC, LVS and extraction of the core take seconds. `make steps` records the step-control comparison behind
-these times in doc/design_notes.rst. Outside CI, `make cross` took 82 minutes beside a CI run, and `make
-offset_samples` 27 minutes on 2 cores.
+A run of `.ci/run` on a fresh clone with an empty HOME took 1682 s (28.0 minutes) on 8 cores and ended with
+SIGNOFF PASS for both configurations. A probe simulation of one thread shared the machine with it for about
+20 minutes of its spec phase. That misses the 25 minutes aimed at, and it is listed in signoff/pending.
+lux_adc's spec phase took 1160 s and its faults phase 497 s after it. The 241 tool runs of that CI add up to
+9379 s (scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would need about 5199 s,
+86.7 minutes, within the 90 aimed at.
+
+The power bench's four two-conversion runs, with the logic on transistors, took 704 to 716 s each and set the
+spec phase, beside the powerdown and single runs, also on transistors, of 297 to 593 s. The faults phase waits
+for the planted bias fault's powerdown run, 497 s. The co-simulated runs took 29 to 41 s for the conversion
+bench, 27 to 35 s for the stack bench, 44 to 57 s for the model bench and 17 to 20 s for the wake bench. An
+offset sample takes about 20 s, and DRC, LVS and extraction of the core take seconds. `make steps` records
+the step-control comparison behind these times in doc/design_notes.rst. Outside CI, `make cross` took 82
+minutes beside a CI run, and `make offset_samples` 27 minutes on 2 cores, both before the logic was
+co-simulated.
 
 ## Notes
 
