@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from run_times import TimesError, run_seconds
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 RUN_FOLDER = re.compile(r"^(?P<corner>\w+?)_part_(?P<part>\d+)(?:\.0)?$")
 PER_CONVERSION = ("vin_v", "code", "eoc_us")
@@ -45,10 +47,10 @@ def read_run(folder):
     for code in figures["code"]:
         if code != int(code) or not 0 <= code <= 255:
             raise CheckError(f"{log} gives the code {code}")
-    seconds = log.stat().st_mtime - command.stat().st_mtime
-    if seconds < 0:
-        raise CheckError(f"{log} is older than its command file")
-    return figures, seconds
+    try:
+        return figures, run_seconds(log, command)
+    except TimesError as error:
+        raise CheckError(str(error)) from None
 
 
 def read_bench(out, bench):

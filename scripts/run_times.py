@@ -13,6 +13,14 @@ class TimesError(Exception):
     pass
 
 
+def run_seconds(log, command):
+    """A finished run's time in seconds, from its command file to its log."""
+    seconds = log.stat().st_mtime - command.stat().st_mtime
+    if seconds < 0:
+        raise TimesError(f"{log} is older than its command file")
+    return seconds
+
+
 def run_times(folders):
     """(path of the log, seconds) for every log that has a command file beside it, longest first."""
     times = []
@@ -24,10 +32,7 @@ def run_times(folders):
             log = command.with_name(command.name[:-len(COMMAND_SUFFIX)])
             if not log.is_file():
                 raise TimesError(f"{command} has no log beside it, so that run did not finish")
-            seconds = log.stat().st_mtime - command.stat().st_mtime
-            if seconds < 0:
-                raise TimesError(f"{log} is older than its command file")
-            times.append((log, seconds))
+            times.append((log, run_seconds(log, command)))
     if not times:
         raise TimesError("no run was found under " + ", ".join(str(folder) for folder in folders))
     return sorted(times, key=lambda item: -item[1])
