@@ -5,8 +5,10 @@
 * switch. Entering an edge from a long step, or leaving it with a step that a loose truncation tolerance
 * lets grow, the integrator flips the flip-flops' latches on the wrong edge. At trtol's default of 7 that still
 * happened in one of the four parts at tt, so we run at trtol=2, which make steps compares with trtol=0.5
-* at the three corners.
-.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=2
+* at the three corners. The default sparse solver, not KLU: the cells' floating inner nodes leave the matrix
+* badly conditioned, and with KLU Newton took about 28 iterations a time point in the powerdown run and
+* slowed to steps of a few ns after a clock edge, against about 3 with the default solver.
+.options method=gear reltol=1e-3 chgtol=1e-16 trtol=2
 vsteps steps 0 pulse(0 1 {first_edge - 1u} 0.9u 0.009u 0.09u 50u)
 rsteps steps 0 1meg
 vafter1 after1 0 pulse(0 1 {first_edge + 0.5n} 1n 1.5n 3n 50u)

@@ -34,11 +34,17 @@ module logic_tb;
     int held_codes[4] = '{99, 254, 64, 170};
     int en_back_codes[3] = '{117, 42, 18};
     int after_cut_codes[2] = '{201, 86};
+    localparam int BEFORE_STOP_CODE = 181;
+    localparam int STOP_CUT_CODE = 66;
+    int after_stop_codes[2] = '{129, 240};
 
-    localparam int CONVERSIONS = 3 * 256 + 3 + 1 + 4 + 4 + 1 + 3 + 2;
-    localparam int IDLE_PERIODS = 300;
+    localparam int CONVERSIONS = 3 * 256 + 3 + 1 + 4 + 4 + 1 + 3 + 2 + 3;
+    localparam int IDLE_PERIODS = 320;
 
-    logic clk = 1'b0;
+    // CLK runs freely unless a case stops it, always in its low phase
+    logic clk_free = 1'b0;
+    logic clk_run = 1'b1;
+    logic clk;
     logic rst_n;
     logic en = 1'b1;
     logic start = 1'b1;
@@ -58,7 +64,8 @@ module logic_tb;
         .DROOP_LOW(0.0), .DROOP_HIGH(0.0), .GATE_LOW(-0.27), .GATE_HIGH(0.27)
     ) model (.vin, .vref, .clk, .rst_n, .en, .start, .d, .eoc);
 
-    always #HALF clk = ~clk;
+    always #HALF clk_free = ~clk_free;
+    assign clk = clk_free & clk_run;
 
     task automatic fail(string message);
         failures++;
@@ -239,9 +246,8 @@ module logic_tb;
     endtask
 
     // EN low in a search
-    // EN falls in the low phase of the given period. The next rising edge sees it, the falling edge after
-    // it turns the bias off, and the rising edge after that stops the latch and the search. No EOC may
-    // follow, and D keeps the last result.
+    // EN falls in the low phase of the given period, and the front end powers down at once. The next
+    // rising edge drops the search. No EOC may follow, and D keeps the last result.
     task automatic cut_by_en(int period, string name);
         logic [7:0] held;
         held = d;
@@ -254,6 +260,46 @@ module logic_tb;
         #SETTLE fall_asleep($sformatf("after EN fell in period %0d of %s", period, name));
         idle(CONVERSION_PERIODS + 2, $sformatf("after EN fell in %s", name));
         if (d !== held) fail($sformatf("D is %0d after EN fell in %s, want %0d", d, name, held));
+    endtask
+
+    // EN low with CLK stopped in a search
+    // A host stops CLK in its low phase as it drops EN, in the given period of a train with START held
+    // high. The front end must power down at once. EN rises again while CLK is stopped, and CLK restarts.
+    // The interrupted search must be dropped, so the first EOC comes a whole request after the first
+    // rising edge, and it carries the code of a new conversion.
+    task automatic stop_clock_with_en(int period, int code, string name);
+        logic [7:0] held;
+        logic       seen;
+        int         latency;
+        held = d;
+        repeat (period) @(posedge clk);
+        @(negedge clk);
+        #QUARTER;
+        clk_run = 1'b0;
+        en = 1'b0;
+        train_last = edges;
+        #SETTLE fall_asleep($sformatf("as EN fell with CLK stopped in period %0d of %s", period, name));
+        #(5 * PERIOD);
+        if (d !== held) fail($sformatf("D is %0d with CLK stopped in %s, want %0d", d, name, held));
+        vin = code * LSB;
+        en = 1'b1;
+        #(2 * PERIOD);
+        @(negedge clk_free);
+        #QUARTER clk_run = 1'b1;
+        @(posedge clk);
+        #QUARTER;
+        request_edge = edges;
+        train_first = edges + REQUEST_TO_EOC;
+        train_last = NEVER;
+        @(negedge clk);
+        #QUARTER asleep = 1'b0;
+        await_eoc($sformatf("code %0d, first after CLK restarted in %s", code, name), REQUEST_TO_EOC + 1, seen);
+        if (!seen) return;
+        latency = edges - request_edge;
+        if (latency != REQUEST_TO_EOC)
+            fail($sformatf("EOC rose %0d periods after CLK restarted in %s, want %0d", latency, name,
+                           REQUEST_TO_EOC));
+        if (d !== 8'(code)) fail($sformatf("D is %0d after CLK restarted in %s, want %0d", d, name, code));
     endtask
 
     task automatic release_reset(time after_edge);
@@ -340,6 +386,16 @@ module logic_tb;
                 $sformatf("code %0d, last after EN rose", en_back_codes[2]));
         fall_asleep("as the last EOC after EN rose");
         idle(3, "after the train that EN started");
+
+        // EN low with CLK stopped, START held high throughout, then CLK restarted with EN high
+        request("START", 1'b1, BEFORE_STOP_CODE);
+        vin = STOP_CUT_CODE * LSB;
+        stop_clock_with_en(4, after_stop_codes[0], "a search with START held high");
+        end_train();
+        convert(after_stop_codes[1], after_stop_codes[1],
+                $sformatf("code %0d, last after CLK restarted", after_stop_codes[1]));
+        fall_asleep("as the last EOC after CLK restarted");
+        idle(3, "after the train that the restart started");
 
         // EN low in the middle of a single conversion, and EN back with START low wakes nothing
         send_request("START", 1'b0, SINGLE_CUT_CODE);

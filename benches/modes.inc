@@ -17,11 +17,12 @@ xhostmirror ibias reference hostbias hostbias sky130_fd_pr__pfet_01v8 w=2 l=8 ad
 cibias ibias 0 1p
 
 * clock, reset, EN and START
-* CLK rises at 2 us and every 100 us after, and RST_N is released at 1 us, so the first sequencer edge
-* after the reset comes at 202 us.
-vclk clk_source 0 pulse(0 {vdd} 2u 5n 5n 49.995u 100u)
+* CLK rises at 2 us and every 100 us after while clk_run is high, and each deck drives clk_run, rst_source,
+* en_source and start_source. RST_N is released at 1 us in every deck, so the first sequencer edge after the
+* reset comes at 202 us.
+vclk clk_free 0 pulse(0 {vdd} 2u 5n 5n 49.995u 100u)
+bclk clk_source 0 v = v(clk_free) * v(clk_run)
 rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd})
 rrst rst_source rst_n 1k
 ren en_source en 1k
 rstart start_source start 1k

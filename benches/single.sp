@@ -2,7 +2,7 @@ single: one conversion on request, from power-down and back to it
 * EN is low until 160 us, so the operating point is the settled power-down. The logic leaves its reset at
 * 152 us and stops its clock at 252 us, and the power-down power is read over the next whole period. The START
 * pulse from 250 to 350 us is seen at the edge of 302 us, the front end wakes at 402 us, and EOC at 1402 us
-* returns it to power-down.
+* returns it to power-down, where it must stay for the two periods that the run goes on.
 .include $ROOT/spice/lux_frontend.spice
 .include $ROOT/spice/lux_adc.spice
 .include $ROOT/benches/modes.inc
@@ -11,6 +11,8 @@ single: one conversion on request, from power-down and back to it
 vadc vdd vdd_adc 0
 xadc vdd_adc 0 vref ibias in clk rst_n en start d0 d1 d2 d3 d4 d5 d6 d7 eoc lux_adc
 
+vrun clk_run 0 1
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd})
 ven en_source 0 pwl(0 0 160u 0 160.005u {vdd})
 vstart start_source 0 pwl(0 0 250u 0 250.005u {vdd} 350u {vdd} 350.005u 0)
 
@@ -27,7 +29,7 @@ cin in 0 4p
 
 .control
 set num_threads=1
-tran 10u 1.46m
+tran 10u 1.62m
 
 let half = vsupply / 2
 let lsb = 1.2 / 256
@@ -37,16 +39,18 @@ if teoc < 0
   echo "single: EOC did not rise after START"
   quit 1
 end
-let teoc2 = -1
-meas tran teoc2 when v(eoc)=$&half rise=2
-if teoc2 > 0
-  echo "single: a second conversion ended at $&teoc2 s from one START pulse"
-  quit 1
-end
 let tdown = -1
 meas tran tdown when v(xadc.bias_en)=$&half fall=1
 if tdown < teoc - 1u
   echo "single: the front end did not return to power-down at EOC"
+  quit 1
+end
+
+* one START pulse wakes the front end once, so BIAS_EN must not rise again in the two periods after EOC
+let twake2 = -1
+meas tran twake2 when v(xadc.bias_en)=$&half rise=2
+if twake2 > 0
+  echo "single: the front end woke again at $&twake2 s after one START pulse"
   quit 1
 end
 

@@ -11,6 +11,8 @@ xfront vdd vdd 0 vref ibias bias_en in latch_clk rst_fg sample halfn dacn0 dacn1
 xsar clk rst_n en start cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 bias_en latch_clk
 + d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd 0 lux_sar_cosim
 
+vrun clk_run 0 1
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd})
 ven en_source 0 pwl(0 0 205u 0 205.005u {vdd})
 vstart start_source 0 {vdd}
 

@@ -201,10 +201,43 @@ Powered down, the bias's input path is open, the NMOS mirrors' gates sit on VSS 
 so the preamplifier's tail and the VR feed carry nothing. The latch is held in reset, every plate sits on VSS,
 and VR is pulled up to VDD with the floating gates on it through the reset switches, which lets VR settle
 quickly when the replica pulls it back. The sequencer's clock is gated off, and only the synchronizers see
-CLK. EN taken low in the middle of a search powers the front end down at the falling edge after the rising
-edge that sees it. That conversion gives no EOC, D keeps the last result, and the first conversion after EN
-rises is as right as any other. A host may stop CLK in power-down, and a request then waits for its edges. The
-figures below were taken with CLK running.
+CLK. EN low clears its synchronizer, so it powers the front end down at once, with CLK running or stopped,
+even in the middle of a search, and a host may stop CLK as it drops EN. The next rising edge of CLK returns
+the sequencer to period 0, so that conversion gives no EOC and is never resumed, D keeps the last result, and
+the first conversion after EN rises is as right as any other. In reset with EN low the sequencer's clock is
+shut as well and the latch held, so a host that holds EN low through RST_N draws the power-down current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Event
+     - Timing
+     - Source
+   * - START
+     - sampled at a rising edge of CLK; it must not change from 0.27 to 0.87 ns after the edge at the pins (a
+       setup of -0.27 ns and a hold of 0.87 ns, the widest of the flow's three corners). A change before that
+       window is taken at that edge and one after it at the next, so a host flip-flop on CLK with a
+       clock-to-output delay over 0.87 ns may drive it.
+     - flow bench, routed lux_sar
+   * - RST_N low
+     - resets the logic at once, and powers the front end down if EN is low
+     - RTL
+   * - RST_N release
+     - takes three edges of CLK: two rising edges, then the falling edge after them releases the logic; with
+       EN and START high the first EOC comes at the twelfth rising edge
+     - RTL, logic bench
+   * - EN fall
+     - powers the front end down at once, with CLK running or stopped: BIAS_EN falls 1.4 ns after EN at
+       tt
+     - powerdown bench, logic on transistors
+   * - EN rise
+     - passes both synchronizer stages; with START high the first EOC comes at the eleventh rising edge after
+       the one that sees EN high, 12 periods after EN rises
+     - wake bench
+
+The powerdown bench reads three power-down states in turn, each with EN low: CLK stopped from the instant EN
+fell, CLK running, and RST_N low with CLK running. The table gives the highest of the three for each supply.
 
 The IBIAS pin draws nothing in power-down, so a host's current source rises to its own supply there. The
 benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host would.

@@ -380,3 +380,50 @@ schematic blocks with the extracted core). The 24 codes agree exactly, every EOC
      - 123 to 133 s
      - 121 to 137 s
      - 102 to 114 s
+
+EN's synchronizer with its first D on VDD
+-----------------------------------------
+
+To clear EN's synchronizer with no clock, its two flip-flops took EN low on their reset pins, and the first
+stage was first written to load a constant 1, which Yosys tied to VDD. On transistors the powerdown run at tt
+then did not finish within its 20 minutes, and the single bench read 23.3 nW of idle power at tt against 9.2
+nW before (``signoff sim signoff/lux_adc.toml single --corner tt``, a run not kept). Probe decks of
+the single bench's stimulus with the logic's supply apart (ngspice on copies of that run's deck, outside the
+project) showed the logic drawing 8.9 nA in reset with EN low, against 1.5 nA at the operating point, from the
+first 0.1 us on, and each time point needing about 30 Newton iterations. The same deck with only that
+flip-flop's D moved from VDD to EN drew 1.5 nA: a dfrtp_1 with D high and its reset held, with CLK low, leaks
+through its master latch. The first stage now samples EN itself, as the reset synchronizer samples RST_N,
+which is the same function, since EN is high whenever the reset pin is released. The single bench then read
+9.3 nW at tt (run build/runs/i17_single).
+
+The transistor runs and KLU
+---------------------------
+
+The powerdown run at tt still did not finish in 20 minutes with this logic. Copies of its deck run by ngspice
+alone (outside the project) slowed to steps of a few nanoseconds after a clock edge of the search, with about
+28 Newton iterations a time point (ngspice's rusage up to 202.3 us: 77,561 iterations for 2,772 accepted and
+956 rejected points), whether the search began at the first edge after the reset or after a wake. A run that
+stopped CLK before any search finished, but read 8.9 nA from the logic's supply with CLK stopped and EN low,
+while an operating point of the same deck from the same node voltages, and a transient from that point, read
+1.57 nA. The logic's drain currents at that time point summed to far less than 8.9 nA. The difference lay in
+the KLU solver that the logic's step control chose. A copy of the deck with the default sparse solver found
+its operating point with no gmin or source stepping and reached 402.6 us in 253 s at about 3 iterations a
+point, where the KLU copy was still at 341 us. We take the cause to be the matrix's conditioning, with the
+kit cells' floating inner nodes, which have no junction areas; that was not shown. The step control of the
+logic on transistors (benches/logic_cells.inc) now uses the default solver. The powerdown run at tt then took
+about 8 minutes and read 1.61 nA from the logic with CLK stopped (run build/runs/i17s_powerdown).
+
+The same run read 6.35 nA with CLK running again. Its window took in the first edge after the restart, where
+the sequencer drops the interrupted search and its flip-flops and the plates' drivers switch once, so the
+second state is now read from the period after that edge.
+
+The latch clocked in reset
+--------------------------
+
+The same runs showed the operating point of the transistor benches failing its gmin stepping and falling to
+source stepping, or once to ngspice's transient operating point, which did not finish. With RST_N low and EN
+high, LATCH_CLK followed CLK, so at the operating point the StrongARM stage stood open with equal inputs while
+the bench's initial condition forced the SR stage behind it. The sequencer ignores the latch in reset, so
+LATCH_CLK is now held high through the whole reset as well as in power-down, and every run starts with the
+latch in its reset. With the default solver (see the note on KLU above) the operating point of the powerdown bench
+converges without gmin or source stepping.

@@ -252,3 +252,48 @@ cases below did.
      - The flow repairs and times ff at -40 C and 1.95 V as a third corner. Routed, hold has 0.157 ns there,
        the worst of the three, on the reset synchronizer.
      - flow bench, setup_slack and hold_slack
+
+The power modes were reviewed after they landed, by reading their RTL, the bias, the mode benches and the
+documents, and by running sequences that no bench used on the extracted core. A one-period START pulse from a
+host flip-flop on CLK, 1.5 ns after the edge, gave one conversion with EOC on the eleventh edge at tt,
+ss_cold and ff_hot. A wake into a conversion at 1.19 V gave -0.87 LSB at ss_cold and +0.13 LSB at ff_hot,
+and EN low for 30 us across one edge in mid-search dropped that conversion and left the next two exact. None
+of those needed a repair. The cases below did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - EN reached the front end only through clocked flip-flops. A host that drops EN and stops CLK at the
+       same instant left the front end running: at tt, 0.5 ms after such a stop, VDD gave 789 nA with
+       BIAS_EN still high. Read from the RTL, the interrupted search then resumed when CLK restarted with EN
+       high, and EOC flagged a code that carried the droop of the whole stop.
+     - serious
+     - EN low clears both stages of its synchronizer through their reset pins, with no clock, and the plates
+       take the search register's bits only while powered. BIAS_EN falls within a few gate delays of EN, and
+       the first edge after a restart sees the synchronizer clear and drops the search. EN's rise still
+       passes both stages.
+     - logic bench (EN low with CLK stopped, then a restart with EN high: the front end down at once, and
+       the first EOC 11 periods after the restart with a new code), tests/sar_tb.sv, and the powerdown bench
+       (BIAS_EN low 1 us after EN falls with CLK stopped, and the current held to the powerdown rows)
+   * - M2
+     - The single bench stopped 58 us after the first EOC, so its search for a second EOC could never find
+       one, and its energy window would not have counted a second wake either.
+     - moderate
+     - The run goes on two periods past EOC and fails if BIAS_EN rises a second time after one START pulse.
+     - single bench at tt, ss_cold and ff_hot
+   * - M3
+     - In reset the sequencer's clock gate was open and the latch clocked, so with RST_N and EN both low 25
+       flip-flops and the unbiased latch switched every period: 6.97 nA at tt and 5.24 nA at ss_cold,
+       against 3.69 and 2.69 nA in power-down and the 5 nA of the powerdown rows.
+     - moderate
+     - In reset with EN low the sequencer's clock gate is shut, and LATCH_CLK is held high through the whole
+       reset, so only the synchronizers see CLK.
+     - powerdown bench, third state (RST_N low with EN low), rows ``powerdown_current`` at tt and ss_cold
+       and ``powerdown_ratio`` at ff_hot, and tests/sar_tb.sv

@@ -29,8 +29,10 @@ set_max_delay 5 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # EN and START
-# Both are asynchronous too and pass synchronizers of their own, which get the same bound. In reset EN
-# also reaches the front end's outputs directly, and those paths keep the outputs' own constraint.
+# Both are asynchronous too and pass synchronizers of their own, which get the same bound. EN low also
+# clears its synchronizer through the flip-flops' reset pins and, in reset, shuts the sequencer's clock
+# gate, and it reaches the front end's outputs through both. Those paths keep the outputs' own
+# constraint and their recovery checks, and like the others they have no hold check.
 set modes [get_ports {en start}]
 set_input_delay -clock clk 0 $modes
 set_max_delay 5 -ignore_clock_latency -from $modes -to [all_registers -data_pins]

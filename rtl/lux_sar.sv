@@ -38,24 +38,41 @@ module lux_sar (
 
     // EN and START synchronizers
     // Each input is sampled on the rising edge and passed on at the falling one, which leaves half a period
-    // at 10 kHz for metastability to resolve.
+    // at 10 kHz for metastability to resolve. EN low also clears its two stages at once, so that the front
+    // end powers down with no clock edge, since a host may stop CLK as it drops EN. Only EN's rise passes
+    // through the clock. The first stage samples EN itself rather than a constant 1: the kit's flip-flop
+    // with its D on VDD and its reset held fights itself through the master latch, which drew 7 nA in
+    // power-down.
     logic en_meta, start_meta;
     logic en_sync, start_sync;
+    logic en_clear_n;
+
+    assign en_clear_n = rst_n & en;
+
+    always_ff @(posedge clk or negedge en_clear_n)
+        if (!en_clear_n) en_meta <= 1'b0;
+        else             en_meta <= en;
+
+    always_ff @(negedge clk or negedge en_clear_n)
+        if (!en_clear_n) en_sync <= 1'b0;
+        else             en_sync <= en_meta;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {en_meta, start_meta} <= 2'b00;
-        else        {en_meta, start_meta} <= {en, start};
+        if (!rst_n) start_meta <= 1'b0;
+        else        start_meta <= start;
 
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) {en_sync, start_sync} <= 2'b00;
-        else        {en_sync, start_sync} <= {en_meta, start_meta};
+        if (!rst_n) start_sync <= 1'b0;
+        else        start_sync <= start_meta;
 
     // sequencer clock gate
     // The enable changes on the falling edge while CLK is low, so the AND passes whole pulses. The gate is
     // open while a conversion runs, while EOC must still fall, and when a request must wake the front end.
     // A request opens it from the first synchronizer stage, at the falling edge that sets start_sync, so that
     // a START seen at one rising edge wakes the sequencer at the next. Taken from the second stage, the gate
-    // would open a period late and such a request would be lost.
+    // would open a period late and such a request would be lost. In reset with EN low the gate is shut as
+    // well, so that only the synchronizers see CLK. EN may move that term at any time, but only while
+    // reset_n holds every flip-flop behind the gate.
     logic awake;
     logic clock_on;
     logic gclk;
@@ -64,7 +81,7 @@ module lux_sar (
         if (!rst_n) clock_on <= 1'b1;
         else        clock_on <= awake | eoc | (en_meta & start_meta);
 
-    assign gclk = clk & clock_on;
+    assign gclk = clk & clock_on & (reset_n | en);
 
     // period counter and search register
     // committed marks a period 0 whose conversion was requested when it began. Only the period 0 that the
@@ -128,18 +145,23 @@ module lux_sar (
         else          sampled <= (period == 4'd1);
 
     // front end
-    // Powered down, the gates stay on VR through the reset switches and every plate sits on VSS. In reset
-    // the front end follows EN itself, so that a host holding EN low through RST_N draws no current, and
-    // after it also follows EN's second stage, so that the reset's release with EN low never wakes it. The
-    // latch's clock is held by AWAKE alone, which changes while CLK is high, so that it cannot glitch.
+    // Powered down, the gates stay on VR through the reset switches, every plate sits on VSS and the latch
+    // is held in its reset. In reset the front end follows EN itself, so that a host holding EN low through
+    // RST_N draws no current, and after it also follows EN's second stage, so that the reset's release with
+    // EN low never wakes it. EN's fall reaches every one of these at once. The search register keeps its
+    // bits until the next edge of the sequencer, so the plates take them only while powered. EN's rise
+    // wakes nothing before AWAKE, which changes while CLK is high, so the latch's clock cannot glitch there.
+    // The latch is held in reset throughout RST_N as well, where its decisions would go unread, so that
+    // every run starts from a latch whose state the reset defines. reset_n rises just after a falling edge
+    // of CLK, so LATCH_CLK can fall there only once.
     logic powered;
 
     assign powered   = reset_n ? (awake & en_sync) : en;
     assign rst_fg    = ~powered | (reset_phase & ~sampled);
     assign sample    = powered & reset_phase;
     assign halfn     = ~sample;
-    assign dacn      = ~code;
+    assign dacn      = ~(code & {8{powered}});
     assign bias_en   = powered;
-    assign latch_clk = clk | ~awake;
+    assign latch_clk = clk | ~awake | ~powered | ~reset_n;
 
 endmodule

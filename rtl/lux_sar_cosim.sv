@@ -1,7 +1,7 @@
 // lux_sar's gate netlist as d_cosim runs it in the co-simulated benches. d_cosim holds every output at 0
 // until the first time step, so the operating point would see RST_FG low with both floating gates open.
-// The outputs that are high in reset with EN low therefore leave inverted, and the kit cells at the pins of
-// spice/lux_sar_cosim.spice undo the inversion. Every bench then starts from the power-down that the reset
+// The outputs that are high in reset with EN low (RST_FG, HALFN, DACN and LATCH_CLK) therefore leave
+// inverted, and the kit cells at the pins of spice/lux_sar_cosim.spice undo the inversion. Every bench then starts from the power-down that the reset
 // gives with EN low, and a bench with EN high wakes within the first nanoseconds.
 
 `timescale 1ns / 1ps
@@ -17,7 +17,7 @@ module lux_sar_cosim (
     output logic       halfn_n,
     output logic [7:0] dacn_n,
     output logic       bias_en,
-    output logic       latch_clk,
+    output logic       latch_clk_n,
     output logic [7:0] d,
     output logic       eoc
 );
@@ -25,6 +25,7 @@ module lux_sar_cosim (
     logic       rst_fg;
     logic       halfn;
     logic [7:0] dacn;
+    logic       latch_clk;
 
     lux_sar logic_cells (
         .clk(clk), .rst_n(rst_n), .en(en), .start(start), .cmp(cmp),
@@ -32,8 +33,9 @@ module lux_sar_cosim (
         .latch_clk(latch_clk), .d(d), .eoc(eoc)
     );
 
-    assign rst_fg_n = ~rst_fg;
-    assign halfn_n  = ~halfn;
-    assign dacn_n   = ~dacn;
+    assign rst_fg_n    = ~rst_fg;
+    assign halfn_n     = ~halfn;
+    assign dacn_n      = ~dacn;
+    assign latch_clk_n = ~latch_clk;
 
 endmodule

@@ -50,14 +50,33 @@ def route_violations(text):
     return {name: count(metrics[name], name) for name in ROUTE_METRICS}
 
 
-def timing_figures(text):
-    """Worst setup and hold slack in ns and the electrical violations, from one corner's timing log."""
+def session_checked(text, what):
+    """Fails on a warning or error of the timing session, or on a time unit other than ns."""
     problems = [line for line in text.splitlines()
                 if re.match(r"\s*(\[?(warning|error)\b)", line, re.IGNORECASE)]
     if problems:
-        raise FlowError(f"the timing session complained: {problems[0].strip()}")
+        raise FlowError(f"the {what} session complained: {problems[0].strip()}")
     if not re.search(r"^\s*time 1ns$", text, re.MULTILINE):
-        raise FlowError("the timing log does not give its time unit as 1ns")
+        raise FlowError(f"the {what} log does not give its time unit as 1ns")
+
+
+def one_time(text, pattern, what, name):
+    """The one time in ns that pattern finds in the log, which must time a path."""
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"the {what} log has {len(found)} lines of {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FlowError(f"cannot read {name} {found[0]!r}") from None
+    if not math.isfinite(value) or abs(value) >= SLACK_LIMIT_NS:
+        raise FlowError(f"{name} {found[0]} times no path")
+    return value
+
+
+def timing_figures(text):
+    """Worst setup and hold slack in ns and the electrical violations, from one corner's timing log."""
+    session_checked(text, "timing")
 
     checks = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.MULTILINE | re.DOTALL)
     if checks is None:
@@ -65,24 +84,22 @@ def timing_figures(text):
     if checks.group(1).strip():
         raise FlowError(f"check_setup found: {checks.group(1).strip().splitlines()[0]}")
 
-    figures = {}
-    for key, pattern in (("setup", r"^worst slack max (\S+)$"), ("hold", r"^worst slack min (\S+)$")):
-        found = re.findall(pattern, text, re.MULTILINE)
-        if len(found) != 1:
-            raise FlowError(f"the timing log has {len(found)} worst {key} slacks, not one")
-        try:
-            slack = float(found[0])
-        except ValueError:
-            raise FlowError(f"cannot read the worst {key} slack {found[0]!r}") from None
-        if not math.isfinite(slack) or abs(slack) >= SLACK_LIMIT_NS:
-            raise FlowError(f"the worst {key} slack {found[0]} times no path")
-        figures[key] = slack
+    figures = {
+        "setup": one_time(text, r"^worst slack max (\S+)$", "timing", "the worst setup slack"),
+        "hold": one_time(text, r"^worst slack min (\S+)$", "timing", "the worst hold slack"),
+    }
     for key in ("max_slew_violations", "max_capacitance_violations"):
         found = re.findall(rf"^{key} (\d+)$", text, re.MULTILINE)
         if len(found) != 1:
             raise FlowError(f"the timing log has {len(found)} counts of {key}, not one")
         figures[key] = int(found[0])
     return figures
+
+
+def start_window(text):
+    """START's setup and hold at the pin in ns, from one corner's start-window log."""
+    session_checked(text, "start-window")
+    return {key: one_time(text, rf"^{key} (\S+)$", "start-window", key) for key in ("start_setup", "start_hold")}
 
 
 def worst(values):
@@ -102,10 +119,16 @@ def figures(violations, timing):
     for corner, corner_figures in timing.items():
         lines.append((f"setup_slack_{corner}_ns", f"{corner_figures['setup']:.4f}"))
         lines.append((f"hold_slack_{corner}_ns", f"{corner_figures['hold']:.4f}"))
+    for corner, corner_figures in timing.items():
+        lines.append((f"start_setup_{corner}_ns", f"{corner_figures['start_setup']:.4f}"))
+        lines.append((f"start_hold_{corner}_ns", f"{corner_figures['start_hold']:.4f}"))
     electrical = sum(f["max_slew_violations"] + f["max_capacitance_violations"] for f in timing.values())
     lines.append(("electrical_violations", electrical))
     lines.append(("setup_slack_ns", f"{worst(f['setup'] for f in timing.values()):.4f}"))
     lines.append(("hold_slack_ns", f"{worst(f['hold'] for f in timing.values()):.4f}"))
+    # START's window at the pin is the widest over the corners
+    lines.append(("start_setup_ns", f"{-worst(-f['start_setup'] for f in timing.values()):.4f}"))
+    lines.append(("start_hold_ns", f"{-worst(-f['start_hold'] for f in timing.values()):.4f}"))
     return lines
 
 
@@ -132,7 +155,7 @@ def read(path):
 
 def route(run_dir, flow_home):
     """Runs the stock flow from a fresh work folder, which make would otherwise reuse."""
-    for name in ("config.mk", "lux_sar.sdc", "timing.tcl"):
+    for name in ("config.mk", "lux_sar.sdc", "timing.tcl", "start_window.tcl"):
         shutil.copy(INPUTS / name, run_dir / name)
     work = run_dir / "orfs"
     shutil.rmtree(work, ignore_errors=True)
@@ -146,10 +169,13 @@ def route(run_dir, flow_home):
 def time_corner(run_dir, results, liberty, corner):
     env = os.environ.copy()
     env.update(LUX_LIBERTY=str(liberty), LUX_RESULTS=str(results), LUX_SDC=str(run_dir / "lux_sar.sdc"))
-    log = run_dir / f"timing_{corner}.log"
-    run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit", str(run_dir / "timing.tcl")],
-        log, env, run_dir)
-    return timing_figures(read(log))
+    figures = {}
+    for script, read_figures in (("timing", timing_figures), ("start_window", start_window)):
+        log = run_dir / f"{script}_{corner}.log"
+        run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit", str(run_dir / f"{script}.tcl")],
+            log, env, run_dir)
+        figures.update(read_figures(read(log)))
+    return figures
 
 
 def main():

@@ -8,32 +8,32 @@
 * input cells
 * Each input sees a kit buffer and a capacitor that together make up the load of its net in lux_sar: the
 * tt Liberty's pin capacitances of every cell on it, and the wire estimate of lux_sar.spice.
-* CLK: clkinv_1, and2_0, four dfrtp_1 and three dfrtn_1 clock pins, 17.2 fF, wire 10.5 fF
+* CLK: clkinv_1, nand2_1, four dfrtp_1 and three dfrtn_1 clock pins, 17.9 fF, wire 10.5 fF
 xclk CLK VSS VSS VDD VDD clk_cell sky130_fd_sc_hd__clkbuf_1
-cclk CLK VSS 25.6f
-* RST_N: seven reset pins, one set pin and the first synchronizer's D, 30.4 fF, wire 10.5 fF
+cclk CLK VSS 26.3f
+* RST_N: and2_0, five reset pins, one set pin and the first synchronizer's D, 24.9 fF, wire 9.5 fF
 xrst_n RST_N VSS VSS VDD VDD rst_n_cell sky130_fd_sc_hd__buf_1
-crst_n RST_N VSS 38.8f
-* EN: nor2_1 and a dfrtp_1 D, 4.4 fF, wire 3.5 fF
+crst_n RST_N VSS 32.3f
+* EN: nor2_1, and2_0 and the first synchronizer's D, 5.9 fF, wire 4.5 fF
 xen EN VSS VSS VDD VDD en_cell sky130_fd_sc_hd__buf_1
-cen EN VSS 5.8f
+cen EN VSS 8.3f
 * START: a dfrtp_1 D, 2.0 fF, wire 2.5 fF
 xstart START VSS VSS VDD VDD start_cell sky130_fd_sc_hd__buf_1
 cstart START VSS 2.4f
-* CMP: seven gate inputs of the search register's next-state logic, 14.6 fF, wire 8.5 fF
+* CMP: six gate inputs of the search register's next-state logic, 12.1 fF, wire 7.5 fF
 xcmp CMP VSS VSS VDD VDD cmp_cell sky130_fd_sc_hd__buf_1
-ccmp CMP VSS 21.0f
+ccmp CMP VSS 17.5f
 
 abridge_in [clk_cell rst_n_cell en_cell start_cell cmp_cell] [clk_d rst_n_d en_d start_d cmp_d] lux_sar_sense
 .model lux_sar_sense adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
 
 * the gate netlist
 * The ports follow the module of rtl/lux_sar_cosim.sv, buses from the most significant bit. Every pin is
-* driven by a kit inverter below, so the outputs that leave the module inverted (RST_FG, HALFN and DACN)
-* pass straight to their bridge and the others are inverted here.
+* driven by a kit inverter below, so the outputs that leave the module inverted (RST_FG, HALFN, DACN and
+* LATCH_CLK) pass straight to their bridge and the others are inverted here.
 acosim [clk_d rst_n_d en_d start_d cmp_d]
 + [rst_fg_d ~sample_d halfn_d dacn7_d dacn6_d dacn5_d dacn4_d dacn3_d dacn2_d dacn1_d dacn0_d
-+ ~bias_en_d ~latch_clk_d ~d7_d ~d6_d ~d5_d ~d4_d ~d3_d ~d2_d ~d1_d ~d0_d ~eoc_d] lux_sar_logic
++ ~bias_en_d latch_clk_d ~d7_d ~d6_d ~d5_d ~d4_d ~d3_d ~d2_d ~d1_d ~d0_d ~eoc_d] lux_sar_logic
 
 abridge_out [rst_fg_d sample_d halfn_d dacn0_d dacn1_d dacn2_d dacn3_d dacn4_d dacn5_d dacn6_d dacn7_d
 + bias_en_d latch_clk_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d eoc_d]
@@ -56,46 +56,46 @@ csample SAMPLE VSS 5.6f
 xhalfn halfn_n VSS VSS VDD VDD HALFN sky130_fd_sc_hd__clkinv_1
 chalfn HALFN VSS 1.5f
 
-* DACN7 to DACN0: clkinv_1, one or two next-state inputs of 2.3 fF each, wire 2.5 or 3.5 fF
-xdacn7 dacn7_n VSS VSS VDD VDD DACN7 sky130_fd_sc_hd__clkinv_1
-cdacn7 DACN7 VSS 4.9f
-xdacn6 dacn6_n VSS VSS VDD VDD DACN6 sky130_fd_sc_hd__clkinv_1
-cdacn6 DACN6 VSS 8.2f
-xdacn5 dacn5_n VSS VSS VDD VDD DACN5 sky130_fd_sc_hd__clkinv_1
-cdacn5 DACN5 VSS 8.1f
-xdacn4 dacn4_n VSS VSS VDD VDD DACN4 sky130_fd_sc_hd__clkinv_1
-cdacn4 DACN4 VSS 4.9f
-xdacn3 dacn3_n VSS VSS VDD VDD DACN3 sky130_fd_sc_hd__clkinv_1
-cdacn3 DACN3 VSS 4.9f
-xdacn2 dacn2_n VSS VSS VDD VDD DACN2 sky130_fd_sc_hd__clkinv_1
-cdacn2 DACN2 VSS 4.9f
-xdacn1 dacn1_n VSS VSS VDD VDD DACN1 sky130_fd_sc_hd__clkinv_1
-cdacn1 DACN1 VSS 8.2f
-xdacn0 dacn0_n VSS VSS VDD VDD DACN0 sky130_fd_sc_hd__clkinv_1
-cdacn0 DACN0 VSS 4.8f
+* DACN7 to DACN0: nand2_1, wire 1.5 fF
+xdacn7 dacn7_n VSS VSS VDD VDD DACN7 sky130_fd_sc_hd__inv_1
+cdacn7 DACN7 VSS 1.5f
+xdacn6 dacn6_n VSS VSS VDD VDD DACN6 sky130_fd_sc_hd__inv_1
+cdacn6 DACN6 VSS 1.5f
+xdacn5 dacn5_n VSS VSS VDD VDD DACN5 sky130_fd_sc_hd__inv_1
+cdacn5 DACN5 VSS 1.5f
+xdacn4 dacn4_n VSS VSS VDD VDD DACN4 sky130_fd_sc_hd__inv_1
+cdacn4 DACN4 VSS 1.5f
+xdacn3 dacn3_n VSS VSS VDD VDD DACN3 sky130_fd_sc_hd__inv_1
+cdacn3 DACN3 VSS 1.5f
+xdacn2 dacn2_n VSS VSS VDD VDD DACN2 sky130_fd_sc_hd__inv_1
+cdacn2 DACN2 VSS 1.5f
+xdacn1 dacn1_n VSS VSS VDD VDD DACN1 sky130_fd_sc_hd__inv_1
+cdacn1 DACN1 VSS 1.5f
+xdacn0 dacn0_n VSS VSS VDD VDD DACN0 sky130_fd_sc_hd__inv_1
+cdacn0 DACN0 VSS 1.5f
 
-* BIAS_EN: a21oi_1, SAMPLE's and2_0 and RST_FG's o21ai_0 3.3 fF, wire 3.5 fF
+* BIAS_EN: a21oi_1, the eight DACN gates, SAMPLE's and2_0 and RST_FG's o21ai_0 21.9 fF, wire 11.5 fF
 xbias_en bias_en_n VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__inv_1
-cbias_en BIAS_EN VSS 6.8f
-* LATCH_CLK: nand2_1, wire 1.5 fF
+cbias_en BIAS_EN VSS 33.4f
+* LATCH_CLK: nand4_1, wire 1.5 fF
 xlatch_clk latch_clk_n VSS VSS VDD VDD LATCH_CLK sky130_fd_sc_hd__inv_1
 clatch_clk LATCH_CLK VSS 1.5f
 
-* D7 to D0 and EOC: the Q stage of dfrtp_1, one next-state input of 2.4 fF, wire 2.5 fF
+* D7 to D0 and EOC: the Q stage of dfrtp_1, a mux2_1 input of 1.6 fF or a gate input of 2.4 fF, wire 2.5 fF
 xd7 d7_n VSS VSS VDD VDD D7 sky130_fd_sc_hd__inv_1
-cd7 D7 VSS 4.9f
+cd7 D7 VSS 4.1f
 xd6 d6_n VSS VSS VDD VDD D6 sky130_fd_sc_hd__inv_1
-cd6 D6 VSS 4.9f
+cd6 D6 VSS 4.1f
 xd5 d5_n VSS VSS VDD VDD D5 sky130_fd_sc_hd__inv_1
-cd5 D5 VSS 4.9f
+cd5 D5 VSS 4.1f
 xd4 d4_n VSS VSS VDD VDD D4 sky130_fd_sc_hd__inv_1
-cd4 D4 VSS 4.9f
+cd4 D4 VSS 4.1f
 xd3 d3_n VSS VSS VDD VDD D3 sky130_fd_sc_hd__inv_1
-cd3 D3 VSS 4.9f
+cd3 D3 VSS 4.1f
 xd2 d2_n VSS VSS VDD VDD D2 sky130_fd_sc_hd__inv_1
-cd2 D2 VSS 4.9f
+cd2 D2 VSS 4.1f
 xd1 d1_n VSS VSS VDD VDD D1 sky130_fd_sc_hd__inv_1
-cd1 D1 VSS 4.9f
+cd1 D1 VSS 4.1f
 xd0 d0_n VSS VSS VDD VDD D0 sky130_fd_sc_hd__inv_1
 cd0 D0 VSS 4.9f
 xeoc eoc_n VSS VSS VDD VDD EOC sky130_fd_sc_hd__inv_1

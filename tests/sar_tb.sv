@@ -60,15 +60,9 @@ module sar_tb;
         return '{1'b1, 1'b0, 8'hff, 1'b0, 1'b0};
     endfunction
 
-    // In reset the front end follows EN, and the latch runs.
+    // In reset the front end follows EN, and the latch is held in its reset.
     function automatic front_t in_reset();
-        return '{1'b1, en, 8'hff, en, 1'b1};
-    endfunction
-
-    // From the falling edge after EN is seen low until the next rising edge, the front end is already
-    // off and the plates still hold their trial.
-    function automatic front_t cut(logic [7:0] want_dacn);
-        return '{1'b1, 1'b0, want_dacn, 1'b0, 1'b1};
+        return '{1'b1, en, 8'hff, en, 1'b0};
     endfunction
 
     task automatic check(string where, front_t want, logic [7:0] want_d, logic want_eoc);
@@ -102,7 +96,7 @@ module sar_tb;
 
     // one conversion from the edge that starts period 1
     // With more set, START has kept the front end awake for the next one. With cut_after set, EN falls
-    // in that period's low phase and the conversion ends in power-down two edges later.
+    // in that period's low phase, the front end powers down at once, and the conversion ends there.
     task automatic convert(logic [7:0] code, logic more = 1'b1, int cut_after = 0);
         @(posedge clk);
         input_code = code;
@@ -115,19 +109,17 @@ module sar_tb;
             #PROBE check($sformatf("period %0d high", period), running(1'b0, 1'b0, trial(code, 9 - period)),
                          last_result, 1'b0);
             @(negedge clk);
-            #PROBE;
-            if (cut_after != 0 && period == cut_after + 1) begin
-                check($sformatf("period %0d low, EN seen low", period), cut(trial(code, 9 - period)),
-                      last_result, 1'b0);
+            #PROBE check($sformatf("period %0d low", period), running(1'b0, 1'b0, trial(code, 9 - period)),
+                         last_result, 1'b0);
+            if (period == cut_after) begin
+                en = 1'b0;
+                #PROBE check($sformatf("period %0d low, EN just low", period), asleep(), last_result, 1'b0);
                 @(posedge clk);
                 #PROBE check("aborted, high", asleep(), last_result, 1'b0);
                 @(negedge clk);
                 #PROBE check("aborted, low", asleep(), last_result, 1'b0);
                 return;
             end
-            check($sformatf("period %0d low", period), running(1'b0, 1'b0, trial(code, 9 - period)),
-                  last_result, 1'b0);
-            if (period == cut_after) en = 1'b0;
         end
 
         @(posedge clk);

@@ -24,8 +24,9 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def corner(setup, hold):
-    return {"setup": setup, "hold": hold, "max_slew_violations": 0, "max_capacitance_violations": 0}
+def corner(setup, hold, start_setup=0.2, start_hold=-0.1):
+    return {"setup": setup, "hold": hold, "max_slew_violations": 0, "max_capacitance_violations": 0,
+            "start_setup": start_setup, "start_hold": start_hold}
 
 
 def printed(lines):
@@ -82,6 +83,22 @@ def test_three_corners_print_the_cold_hold_slack():
     assert figures["setup_slack_ns"] == 3.83
 
 
+def test_start_window_is_the_widest_over_the_corners():
+    timing = {"slow": corner(3.83, 0.64, 0.41, -0.12), "fast": corner(4.58, 0.17, 0.12, 0.02),
+              "fast_cold": corner(4.61, 0.16, 0.15, 0.01)}
+    figures = printed(flow_sar.figures(CLEAN, timing))
+    assert figures["start_setup_ns"] == 0.41
+    assert figures["start_hold_ns"] == 0.02
+    assert figures["start_setup_fast_ns"] == 0.12
+    assert figures["start_hold_slow_ns"] == -0.12
+
+
+def test_corner_without_start_window_fails():
+    timing = {"slow": {"setup": 1.0, "hold": 1.0, "max_slew_violations": 0, "max_capacitance_violations": 0}}
+    with pytest.raises(KeyError):
+        flow_sar.figures(CLEAN, timing)
+
+
 @pytest.mark.parametrize("values", [(2.5, -1.0), (-1.0, 2.5)])
 def test_worst_of_unequal_values(values):
     assert flow_sar.worst(values) == -1.0
@@ -105,6 +122,32 @@ def test_worst_of_nothing_fails():
 def test_bad_timing_log(name):
     with pytest.raises(flow_sar.FlowError):
         flow_sar.timing_figures(case(name))
+
+
+# START's window
+def test_recorded_start_window():
+    assert flow_sar.start_window(case("start_window_slow.log")) == {"start_setup": -0.3828, "start_hold": 0.8255}
+
+
+def test_hand_written_start_window():
+    text = "time 1ns\nstart_setup 0.2150\nstart_hold -0.0830\n"
+    assert flow_sar.start_window(text) == {"start_setup": 0.215, "start_hold": -0.083}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "start_setup 0.2\nstart_hold 0.1\n",
+    "time 1ns\nstart_setup 0.2\n",
+    "time 1ns\nstart_setup 0.2\nstart_setup 0.3\nstart_hold 0.1\n",
+    "time 1ns\nstart_setup nan\nstart_hold 0.1\n",
+    "time 1ns\nstart_setup 0.2\nstart_hold 1e+30\n",
+    "time 1ns\nstart_setup 0.2ns\nstart_hold 0.1\n",
+    "time 1ns\nWarning: no paths\nstart_setup 0.2\nstart_hold 0.1\n",
+    "time 1ns\nerror: 0 max paths from start, not one\n",
+])
+def test_bad_start_window(text):
+    with pytest.raises(flow_sar.FlowError):
+        flow_sar.start_window(text)
 
 
 def test_empty_timing_log():

@@ -108,21 +108,21 @@ def test_clean_rtl_from_the_command_line(tmp_path):
 
 def test_lsb_held_low(tmp_path):
     # Every odd code of the sweep fails at its three inputs (128 x 3), and so do the later odd codes: 37
-    # after the reset, and 143, 3, 255, 99, 117 and 201 in the power-down cases.
+    # after the reset, and 143, 3, 255, 99, 117, 181, 129 and 201 in the power-down cases.
     run = run_altered(tmp_path, LOGIC, "d <= {code[7:1], ~cmp};", "d <= {code[7:1], 1'b0};")
-    assert run.value == 384 + 1 + 6
+    assert run.value == 384 + 1 + 8
     assert "FAIL at 4150 us: D is 0 for code 1 at -(1/2 - 1/64) LSB, want 1" in run.others
 
 
 def test_eoc_one_period_early(tmp_path):
-    # Each whole conversion fails on both edges of its EOC pulse: 770 up to the power-down cases and 15 in
-    # them. The three trains that START ends are the exception, because the bench ends each train ten
+    # Each whole conversion fails on both edges of its EOC pulse: 770 up to the power-down cases and 18 in
+    # them. The four trains that START ends are the exception, because the bench ends each train ten
     # periods after the EOC that it saw, so their last conversion fails on its early rise alone. Every
     # request also reads one period short.
     run = run_altered(tmp_path, LOGIC, "eoc         <= (period == 4'd9);", "eoc         <= (period == 4'd8);")
     failures = failure_lines(run)
     assert run.value == len(failures)
-    assert len([line for line in failures if " EOC is " in line]) == 2 * (770 + 15) - 3
+    assert len([line for line in failures if " EOC is " in line]) == 2 * (770 + 18) - 4
     assert failures[:2] == ["FAIL at 1050 us: EOC is 1 on rising edge 11 after the release, want 0",
                             "FAIL at 1150 us: EOC is 0 on rising edge 12 after the release, want 1"]
     assert run.reported == {"start_to_eoc_periods": 10, "en_to_eoc_periods": 10}
@@ -131,7 +131,8 @@ def test_eoc_one_period_early(tmp_path):
 # power-down and single conversions
 def test_latch_clock_not_held(tmp_path):
     # LATCH_CLK follows CLK in power-down, from the first sleep after the train that START ends.
-    run = run_altered(tmp_path, LOGIC, "assign latch_clk = clk | ~awake;", "assign latch_clk = clk;")
+    run = run_altered(tmp_path, LOGIC, "assign latch_clk = clk | ~awake | ~powered | ~reset_n;",
+                      "assign latch_clk = clk;")
     failures = failure_lines(run)
     assert run.value == len(failures) > 0
     assert failures[0] == "FAIL at 772100 us: the front end moved in power-down"
@@ -159,12 +160,12 @@ def test_request_from_the_second_stage_is_lost(tmp_path):
 
 
 def test_en_ignored_in_a_search(tmp_path):
-    # The search that EN should cut goes on with the bias off, so the plates move in power-down and EOC rises.
+    # The search that EN should cut goes on with the front end down, so EOC rises and D takes its code.
     run = run_altered(tmp_path, LOGIC, "end else if (!en_sync || (!awake", "end else if ((!awake")
     failures = failure_lines(run)
     assert run.value == len(failures) > 0
-    assert failures[0].startswith("FAIL at 784950 us: DACN is ")
-    assert any(" EOC is 1 " in line for line in failures)
+    assert failures[0] == "FAIL at 785250 us: EOC is 1 on rising edge 164 after the release, want 0"
+    assert "FAIL at 786150 us: 1 EOC after EN fell in a search with START held high, want none" in failures
 
 
 def test_d_cleared_in_power_down(tmp_path):
@@ -184,10 +185,9 @@ def test_d_not_reset(tmp_path):
 
 
 def test_awake_not_reset(tmp_path):
-    # LATCH_CLK is unknown in each low phase of the reset, and BIAS_EN from the release.
+    # LATCH_CLK is held high through the reset, so BIAS_EN and LATCH_CLK are unknown from the release.
     reset_branch = "            awake       <= 1'b1;\n            committed   <= 1'b0;\n        end else if"
     without_awake = reset_branch.replace("            awake       <= 1'b1;\n", "")
     run = run_altered(tmp_path, RESET, reset_branch, without_awake)
     assert run.value > 0
-    assert run.others[0] == "unknown latch_clk at 50000 ns: x"
-    assert any(line.startswith("unknown bias_en at ") for line in run.others)
+    assert run.others[:2] == ["unknown bias_en at 500000 ns: x", "unknown latch_clk at 500000 ns: x"]
