@@ -251,13 +251,13 @@ benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host
      - ss_cold
      - ff_hot
    * - VDD, logic
-     - 2.76
-     - 1.84
-     - 18.84
+     - 2.99
+     - 1.99
+     - 19.97
    * - VDD, analog blocks
-     - 0.90
+     - 0.91
      - 0.83
-     - 1.18
+     - 1.21
    * - VREF
      - 0.012
      - 0.011
@@ -267,27 +267,29 @@ benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host
      - 0.006
      - 0.030
    * - Total
-     - 3.69
-     - 2.69
-     - 20.07
+     - 3.55
+     - 2.50
+     - 20.83
    * - Running current, for comparison
-     - 919
-     - 898
-     - 952
+     - 933
+     - 913
+     - 967
 
-The powerdown bench runs the converter, takes EN low in the MSB trial, and averages each supply over two
-clock periods 0.75 ms later (powerdown bench of ``make check``, schematic front end and logic with the
-extracted core). The kit's flip-flops set the
-floor at ff_hot, where they leak 18.8 nA. The project's rows hold the total to 5 nA at tt and ss_cold and to a
-tenth of the running current at ff_hot.
+The powerdown bench wakes the converter by EN with START high, stops CLK at the instant EN falls in the
+period 4 of the search, and averages each supply over two clock periods in each state: 0.75 ms after the
+fall with CLK stopped, then with CLK running again from the period after the edge that drops the interrupted
+search, then with RST_N low (powerdown bench of ``make check``, schematic front end and logic on transistors
+with the extracted core). The analog blocks' highest figure is the first state's, where they still settle
+from the search, and the logic's and the total's are the third state's. BIAS_EN falls 1.4 ns after EN at tt,
+2.5 ns at ss_cold and 1.1 ns at ff_hot, with no clock edge. The kit's flip-flops set the floor at ff_hot,
+where they leak up to 20.0 nA. The project's rows hold the total to 5 nA at tt and ss_cold and to a tenth of
+the running current at ff_hot.
 
-A single conversion of 0.290 V from idle and back takes 1.52 nJ at tt, 1.33 nJ at ss_cold and 1.75 nJ at
+A single conversion of 0.290 V from idle and back takes 1.53 nJ at tt, 1.34 nJ at ss_cold and 1.76 nJ at
 ff_hot, from START's rise to the return to power-down, and gives code 62 at each corner (single bench of
-``make check``, and at ss_cold and ff_hot, where its energy row does not hold, ``signoff sim
-signoff/lux_adc.toml single``, run build/runs/single_corners; schematic front end and logic with the
-extracted core). The
-same runs read the idle power over one clock period before the wake, 9.2 nW at tt, 6.1 nW at ss_cold and
-43.7 nW at ff_hot. At 10 S/s the average power is then 24.3 nW at tt, against a goal of 30 nW.
+``make check`` at the three corners, schematic front end and logic on transistors with the extracted core).
+The same runs read the idle power over one clock period before the wake, 9.3 nW at tt, 6.2 nW at ss_cold and
+44.4 nW at ff_hot. At 10 S/s the average power is then 24.5 nW at tt, against a goal of 30 nW.
 
 .. image:: average_power.png
 

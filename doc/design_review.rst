@@ -297,3 +297,11 @@ of those needed a repair. The cases below did.
        reset, so only the synchronizers see CLK.
      - powerdown bench, third state (RST_N low with EN low), rows ``powerdown_current`` at tt and ss_cold
        and ``powerdown_ratio`` at ff_hot, and tests/sar_tb.sv
+
+The runs that cover M1 to M3 are the logic bench, tests/sar_tb.sv, and the powerdown and single benches of
+the sign-off run of ``make check`` that ``.ci/run`` made on a fresh clone, where all of them passed. There the
+powerdown bench read at most 3.55 nA at tt and 2.50 nA at ss_cold over its three states, and 0.022 of the
+running current at ff_hot, with BIAS_EN low 1.1 to 2.5 ns after EN fell with CLK stopped. The single bench
+found no second rise of BIAS_EN at any corner. The flow, rerun on the changed logic, routed it with no
+violation, 3.88 ns of setup slack at its slow corner and 0.138 ns of hold slack at its fast and fast-cold
+corners.

@@ -122,8 +122,8 @@ printed the figure, under build/signoff/lux_adc/spec/.
 | logic_bench | no failure | 0 failures | RTL and model in Icarus | | logic |
 | logic_reset | no unknown output | 0 | RTL in Icarus | | logic |
 | flow_violations | none | 0 | routed lux_sar | | flow |
-| setup_slack | at least 0 ns | 3.89 ns, at slow | slow, fast and fast-cold corners, 5 % derate | | flow |
-| hold_slack | at least 0 ns | 0.157 ns, at fast-cold | slow, fast and fast-cold corners, 5 % derate | | flow |
+| setup_slack | at least 0 ns | 3.88 ns, at slow | slow, fast and fast-cold corners, 5 % derate | | flow |
+| hold_slack | at least 0 ns | 0.138 ns, at fast and fast-cold | slow, fast and fast-cold corners, 5 % derate | | flow |
 
 The eight bench voltages give the same codes at every corner, each the nearest code to V_IN / 4.6875 mV:
 
@@ -154,19 +154,18 @@ same run.
 
 The modes have rows of the project's own, run by the powerdown, wake and single benches at the three corners.
 Each of these benches feeds IBIAS from a host's PMOS mirror set to 100 nA, since an ideal source would drive
-the open pin to some 100 V in power-down. The figures below come from the sign-off run of `make check`, and
-those at corners where a row does not hold from `signoff sim signoff/lux_adc.toml BENCH` at that corner (runs
-build/runs/pd_corners and build/runs/single_corners), with the front end and the logic as schematics and the
-core extracted. Both gave the same figures where they overlap.
+the open pin to some 100 V in power-down. The figures below come from the sign-off run of `make check` in a
+fresh-clone CI run, which runs each of these benches at the three corners, with the front end and the logic as
+schematics and the core extracted.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| powerdown_current | at most 5 nA | 3.69 nA at tt, 2.69 nA at ss_cold | tt, ss_cold | powerdown |
-| powerdown_ratio | at most 0.1 of the running current | 0.021 (20.1 nA against 0.95 uA) | ff_hot | powerdown |
+| powerdown_current | at most 5 nA | 3.55 nA at tt, 2.50 nA at ss_cold, the highest of three states | tt, ss_cold | powerdown |
+| powerdown_ratio | at most 0.1 of the running current | 0.022 (20.8 nA against 0.97 uA) | ff_hot | powerdown |
 | wake_error | within 1 LSB | -0.13 LSB, code 194 for 0.910 V, at every corner | each corner | wake |
 | single_error | within 1 LSB | +0.13 LSB, code 62 for 0.290 V, at every corner | each corner | single |
-| single_energy | at most 2 nJ | 1.52 nJ (1.33 at ss_cold, 1.75 at ff_hot) | tt | single |
-| power_10sps (goal) | at most 30 nW | 24.3 nW (19.4 at ss_cold, 60.8 at ff_hot) | tt | single |
+| single_energy | at most 2 nJ | 1.53 nJ (1.34 at ss_cold, 1.76 at ff_hot) | tt | single |
+| power_10sps (goal) | at most 30 nW | 24.5 nW (19.5 at ss_cold, 61.4 at ff_hot) | tt | single |
 
 Five planted faults are caught in the same CI run. A NAND SR stage in the latch
 (tests/faults/latch_nand_sr.patch) fails latch_decisions, and bit 6 drawn with 63 units in both the netlist
@@ -271,21 +270,22 @@ and those records.
 
 ## Run times
 
-A run of `.ci/run` on a fresh clone with an empty HOME took 1682 s (28.0 minutes) on 8 cores and ended with
-SIGNOFF PASS for both configurations. A probe simulation of one thread shared the machine with it for about
-20 minutes of its spec phase. That misses the 25 minutes aimed at, and it is listed in signoff/pending.
-lux_adc's spec phase took 1160 s and its faults phase 497 s after it. The 241 tool runs of that CI add up to
-9379 s (scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would need about 5199 s,
-86.7 minutes, within the 90 aimed at.
+A run of `.ci/run` on a fresh clone with an empty HOME took 2073 s (34.6 minutes) on 8 cores and ended with
+SIGNOFF PASS for both configurations. That misses the 25 minutes aimed at, and it is listed in
+signoff/pending. lux_adc's spec phase took 1533 s and its faults phase 514 s after it. The 241 tool runs of
+that CI add up to 11541 s (scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would
+need about 6401 s, 106.7 minutes, which misses the 90 aimed at as well.
 
-The power bench's four two-conversion runs, with the logic on transistors, took 704 to 716 s each and set the
-spec phase, beside the powerdown and single runs, also on transistors, of 297 to 593 s. The faults phase waits
-for the planted bias fault's powerdown run, 497 s. The co-simulated runs took 29 to 41 s for the conversion
-bench, 27 to 35 s for the stack bench, 44 to 57 s for the model bench and 17 to 20 s for the wake bench. An
-offset sample takes about 20 s, and DRC, LVS and extraction of the core take seconds. `make steps` records
-the step-control comparison behind these times in doc/design_notes.rst. Outside CI, `make cross` took 82
-minutes beside a CI run, and `make offset_samples` 27 minutes on 2 cores, both before the logic was
-co-simulated.
+The power bench's four two-conversion runs, with the logic on transistors, took 935 to 999 s each and set the
+spec phase, beside the powerdown runs of 548 to 566 s and the single runs of 589 to 657 s, also on
+transistors. These runs use ngspice's default solver in place of KLU, which stalled the powerdown run (design
+notes, "The transistor runs and KLU"), and the power runs took about a third longer with it than the 704 to
+716 s of the previous CI run with KLU. The faults phase waits for the planted bias fault's powerdown runs, 508
+and 512 s. The co-simulated runs took 19 to 38 s for the conversion bench, 20 to 31 s for the stack bench, 27
+to 38 s for the model bench and 25 to 74 s for the wake bench. An offset sample takes about 20 s, and DRC, LVS
+and extraction of the core take seconds. `make steps` records the step-control comparison behind these times
+in doc/design_notes.rst. Outside CI, `make cross` took 82 minutes beside a CI run, and `make offset_samples`
+27 minutes on 2 cores, both before the logic was co-simulated.
 
 ## Notes
 
