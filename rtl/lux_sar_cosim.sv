@@ -1,8 +1,9 @@
 // lux_sar's gate netlist as d_cosim runs it in the co-simulated benches. d_cosim holds every output at 0
 // until the first time step, so the operating point would see RST_FG low with both floating gates open.
 // The outputs that are high in reset with EN low (RST_FG, HALFN, DACN and LATCH_CLK) therefore leave
-// inverted, and the kit cells at the pins of spice/lux_sar_cosim.spice undo the inversion. Every bench then starts from the power-down that the reset
-// gives with EN low, and a bench with EN high wakes within the first nanoseconds.
+// inverted, and the kit cells at the pins of spice/lux_sar_cosim.spice undo the inversion. Every bench then
+// starts from the power-down that the reset gives with EN low, and a bench with EN high wakes within the
+// first nanoseconds.
 
 `timescale 1ns / 1ps
 

@@ -116,19 +116,18 @@ def figures(violations, timing):
         ("antenna_nets", violations["detailedroute__antenna__violating__nets"]),
         ("violations", sum(violations.values())),
     ]
-    for corner, corner_figures in timing.items():
-        lines.append((f"setup_slack_{corner}_ns", f"{corner_figures['setup']:.4f}"))
-        lines.append((f"hold_slack_{corner}_ns", f"{corner_figures['hold']:.4f}"))
-    for corner, corner_figures in timing.items():
-        lines.append((f"start_setup_{corner}_ns", f"{corner_figures['start_setup']:.4f}"))
-        lines.append((f"start_hold_{corner}_ns", f"{corner_figures['start_hold']:.4f}"))
+    per_corner = (("setup_slack", "setup"), ("hold_slack", "hold"), ("start_setup", "start_setup"),
+                  ("start_hold", "start_hold"))
+    for name, key in per_corner:
+        for corner, corner_figures in timing.items():
+            lines.append((f"{name}_{corner}_ns", f"{corner_figures[key]:.4f}"))
     electrical = sum(f["max_slew_violations"] + f["max_capacitance_violations"] for f in timing.values())
     lines.append(("electrical_violations", electrical))
     lines.append(("setup_slack_ns", f"{worst(f['setup'] for f in timing.values()):.4f}"))
     lines.append(("hold_slack_ns", f"{worst(f['hold'] for f in timing.values()):.4f}"))
     # START's window at the pin is the widest over the corners
-    lines.append(("start_setup_ns", f"{-worst(-f['start_setup'] for f in timing.values()):.4f}"))
-    lines.append(("start_hold_ns", f"{-worst(-f['start_hold'] for f in timing.values()):.4f}"))
+    lines.append(("start_setup_ns", f"{max(f['start_setup'] for f in timing.values()):.4f}"))
+    lines.append(("start_hold_ns", f"{max(f['start_hold'] for f in timing.values()):.4f}"))
     return lines
 
 
