@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lux_adc.toml
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all core sar cosim layout picture update test check convert steps cosim_check mismatch offset_samples cross power ramp datasheet clean
+.PHONY: all core sar cosim layout picture update test check convert steps cosim_check mismatch offset_samples cross power ramp datasheet trim_record trim_samples clean
 
 all: core sar cosim
 
@@ -143,6 +143,21 @@ ramp: all layout
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 --out build/model/runs >build/model/linearity.txt 2>&1; \
 	status=$$?; cat build/model/linearity.txt; exit $$status
 	cp build/model/runs/spec/linearity/tt/ramp.csv build/model/ramp_tt.csv
+
+# the trim codes that the trim bench finds at tt without mismatch, which the other corners take; the run fails
+# while the committed record differs, and its codes are then copied into benches/trim_tt.txt
+trim_record: all layout
+	mkdir -p build/trim
+	-$(SIGNOFF) sim $(CONFIG) trim --corner tt --out build/trim/record >build/trim/record.txt 2>&1
+	cat build/trim/record.txt
+	cp build/trim/record/spec/trim/tt/trim_codes.txt benches/trim_tt.txt
+
+# the trim over 10 fixed-seed mismatch samples at tt, outside CI, with the residuals before and after it
+trim_samples: all layout
+	mkdir -p build/trim
+	$(SIGNOFF) sim studies/lux_adc_trim_samples.toml trim --corner tt --samples 10 -j 4 \
+	  --out build/trim/samples >build/trim/samples.txt 2>&1; \
+	status=$$?; cat build/trim/samples.txt; exit $$status
 
 # the datasheet's curves, from the last sign-off run of lux_adc (make check) and the recorded runs
 datasheet: ramp

@@ -14,7 +14,8 @@ rrst rst_source rst 1k
 vpin pin_source 0 0
 rpin pin_source pin 1k
 
-xcore pin 0 0 0 0 0 0 0 0 0 rst vr da dd tail 0 lux_fgcore
+* every other plate on VSS, the trim plates among them
+xcore pin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rst vr da dd tail 0 lux_fgcore
 xpre da dd tail vbn vbp preamp_supply 0 lux_preamp
 xbias vdd ibias vbn vbp vr vdd 0 lux_bias
 

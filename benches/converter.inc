@@ -1,11 +1,12 @@
 * lux_adc's front end and logic as lux_adc wires them, with the bench's supplies, bias, clock, reset and the
 * host's registers
 * Each deck instantiates the logic as xsar, on transistors (lux_sar) or co-simulated (lux_sar_cosim), with
-* EN and START tied high. The two halves have an ammeter each, so that the logic's share can be read apart.
+* EN and START tied high, and drives ZERO and the trim codes on the nets zero, trim_os0 to trim_os5 and
+* trim_g0 to trim_g3. The two halves have an ammeter each, so that the logic's share can be read apart.
 .include $ROOT/spice/lux_frontend.spice
 
 xfront vdd_frontend vdd_frontend 0 vref ibias bias_en in latch_clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3
-+ dacn4 dacn5 dacn6 dacn7 cmp lux_frontend
++ dacn4 dacn5 dacn6 dacn7 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 gain0 gain1 gain2 gain3 cmp lux_frontend
 
 * supplies and bias
 vdd vdd 0 {vdd}

@@ -32,10 +32,11 @@ vhigh high_source 0 1.2
 rhigh high_source in_high 1meg
 chigh in_high 0 4p
 
+* The trims sit at code 0: every offset trim plate on VSS, PG3 on PIN and the other gain plates on VSS.
 xlow vdd vdd 0 vref ibias_low vdd in_low clk rst_fg sample halfn rest rest rest rest rest rest rest dacn7
-+ cmp_low lux_frontend
++ rest rest rest rest rest rest 0 0 0 rest cmp_low lux_frontend
 xhigh vdd vdd 0 vref ibias_high vdd in_high clk rst_fg sample halfn rest rest rest rest rest rest rest dacn7
-+ cmp_high lux_frontend
++ rest rest rest rest rest rest 0 0 0 rest cmp_high lux_frontend
 
 .options gmin=1e-12
 * Gear, because the trapezoidal rule rings from point to point on the gates after the plates' step, by up

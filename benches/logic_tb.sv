@@ -38,7 +38,21 @@ module logic_tb;
     localparam int STOP_CUT_CODE = 66;
     int after_stop_codes[2] = '{129, 240};
 
-    localparam int CONVERSIONS = 3 * 256 + 3 + 1 + 4 + 4 + 1 + 3 + 2 + 3;
+    // trimmed conversions, in one train: input in LSB, ZERO, TRIM_OS and TRIM_G as signed codes
+    // The codes cover every bit set and clear, both signs and both ends of each range, and the last two
+    // cases clip the result at 255 and 0.
+    localparam int TRIM_START_CODE = 60;
+    localparam int TRIM_CUT_OFFSET = -21;
+    localparam int TRIM_CUT_GAIN = -5;
+    localparam int TRIM_CUT_CODE = 30;
+    localparam int TRIMMED = 20;
+    real trim_inputs[TRIMMED] = '{100.25, 100.25, 100.25, 100.25, 100.25, 100.25, 230.3, 230.3, 230.3, 230.3,
+                                  230.3, 230.3, 60.3, 140.3, 200.0, 37.25, 150.0, 120.4, 250.0, 5.0};
+    int  trim_zeros[TRIMMED] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 0, 0};
+    int  trim_offsets[TRIMMED] = '{31, -32, 1, -1, 10, -21, 0, 0, 0, 0, 0, 0, -32, 31, 0, 12, 30, -21, 31, -32};
+    int  trim_gains[TRIMMED] = '{0, 0, 0, 0, 0, 0, 7, -8, 1, -1, 4, -5, 7, -8, 0, 5, -8, -1, 7, -8};
+
+    localparam int CONVERSIONS = 3 * 256 + 3 + 1 + 4 + 4 + 1 + 3 + 2 + 3 + 2 + TRIMMED;
     localparam int IDLE_PERIODS = 320;
 
     // CLK runs freely unless a case stops it, always in its low phase
@@ -48,6 +62,9 @@ module logic_tb;
     logic rst_n;
     logic en = 1'b1;
     logic start = 1'b1;
+    logic zero = 1'b0;
+    logic [5:0] trim_os = 6'd0;
+    logic [3:0] trim_g = 4'd0;
     real  vin = 0.0;
     real  vref = VREF;
     logic [7:0] d;
@@ -56,13 +73,17 @@ module logic_tb;
     int failures = 0;
 
     // ideal array, unit 20 fF, and no droop
+    // C_IN is PIN's 248 units, and PG3's 8 units make it 256 at gain code 0.
     lux_adc_model #(
-        .C_IN(256.0 * UNIT), .C_HALF(0.5 * UNIT),
+        .C_IN(248.0 * UNIT), .C_HALF(0.5 * UNIT),
         .C_BIT0(1.0 * UNIT), .C_BIT1(2.0 * UNIT), .C_BIT2(4.0 * UNIT), .C_BIT3(8.0 * UNIT),
         .C_BIT4(16.0 * UNIT), .C_BIT5(32.0 * UNIT), .C_BIT6(64.0 * UNIT), .C_BIT7(128.0 * UNIT),
-        .C_TOTAL(512.5 * UNIT), .OFFSET(0.0),
+        .C_GAIN0(1.0 * UNIT), .C_GAIN1(2.0 * UNIT), .C_GAIN2(4.0 * UNIT), .C_GAIN3(8.0 * UNIT),
+        .C_TRIM0(-0.5 * UNIT), .C_TRIM1(-1.0 * UNIT), .C_TRIM2(-2.0 * UNIT), .C_TRIM3(-4.0 * UNIT),
+        .C_TRIM4(-8.0 * UNIT), .C_TRIM5(-16.0 * UNIT),
+        .C_TOTAL(519.5 * UNIT), .OFFSET(0.0),
         .DROOP_LOW(0.0), .DROOP_HIGH(0.0), .GATE_LOW(-0.27), .GATE_HIGH(0.27)
-    ) model (.vin, .vref, .clk, .rst_n, .en, .start, .d, .eoc);
+    ) model (.vin, .vref, .clk, .rst_n, .en, .start, .zero, .trim_os, .trim_g, .d, .eoc);
 
     always #HALF clk_free = ~clk_free;
     assign clk = clk_free & clk_run;
@@ -117,9 +138,21 @@ module logic_tb;
         if (rst_n === 1'b1 && $time % PERIOD != HALF)
             fail($sformatf("D changed to %0d away from a rising edge", d));
 
+    // gain plates
+    // GAIN follows TRIM_G at all times, with bit 3 inverted, so code 0 keeps PG3 on PIN.
+    function automatic logic [3:0] gain_for(logic [3:0] code);
+        return {~code[3], code[2:0]};
+    endfunction
+
+    task automatic check_gain(string where);
+        if (model.gain !== gain_for(trim_g))
+            fail($sformatf("GAIN is %b for TRIM_G %b %s, want %b", model.gain, trim_g, where, gain_for(trim_g)));
+    endtask
+
     // front end powered down
     // While asleep is set, BIAS_EN must be low, LATCH_CLK high, every plate on VSS and both gates on VR.
-    // They are probed after each clock edge, and none of them may move in between.
+    // PG3 may follow PIN, which is on VSS. They are probed after each clock edge, and none of them may move in
+    // between.
     logic asleep = 1'b0;
 
     task automatic check_asleep(string where);
@@ -129,6 +162,9 @@ module logic_tb;
         if (model.dacn !== 8'hff || model.halfn !== 1'b1 || model.rst_fg !== 1'b1 || model.sample !== 1'b0)
             fail($sformatf("DACN is %h, HALFN %b, RST_FG %b and SAMPLE %b %s, want ff, 1, 1 and 0",
                            model.dacn, model.halfn, model.rst_fg, model.sample, where));
+        if (model.trimn !== 6'h3f)
+            fail($sformatf("TRIMN is %h %s, want 3f", model.trimn, where));
+        check_gain(where);
     endtask
 
     task automatic fall_asleep(string where);
@@ -146,7 +182,8 @@ module logic_tb;
         if (asleep) check_asleep("on a falling edge in power-down");
     end
 
-    always @(model.bias_en, model.latch_clk, model.dacn, model.halfn, model.rst_fg, model.sample)
+    always @(model.bias_en, model.latch_clk, model.dacn, model.halfn, model.rst_fg, model.sample, model.trimn,
+             model.gain)
         if (asleep) fail("the front end moved in power-down");
 
     // waits
@@ -256,6 +293,7 @@ module logic_tb;
         #QUARTER;
         en = 1'b0;
         train_last = edges;
+        #SETTLE check_asleep($sformatf("just after EN fell in period %0d of %s", period, name));
         repeat (2) @(posedge clk);
         #SETTLE fall_asleep($sformatf("after EN fell in period %0d of %s", period, name));
         idle(CONVERSION_PERIODS + 2, $sformatf("after EN fell in %s", name));
@@ -300,6 +338,78 @@ module logic_tb;
             fail($sformatf("EOC rose %0d periods after CLK restarted in %s, want %0d", latency, name,
                            REQUEST_TO_EOC));
         if (d !== 8'(code)) fail($sformatf("D is %0d after CLK restarted in %s, want %0d", d, name, code));
+    endtask
+
+    // trimmed conversion
+    // The inputs are set where the last EOC rose, in period 0 of the conversion that they apply to, which is
+    // then followed period by period. In reset RST_FG opens on the falling edge of period 1, HALFN is low and
+    // SAMPLE is too while ZERO is high. The offset trim plates take their search levels at the edge that
+    // starts period 2, the sign plate falling and the others rising, and GAIN stays put throughout. With
+    // the ideal array the result is the input scaled by (256 + TRIM_G) / 256 and moved by TRIM_OS / 2 LSB,
+    // the input taken as 0 under ZERO, rounded and clipped to the codes. Each case must sit at least
+    // 1/16 LSB from a threshold.
+    function automatic real trimmed_level(real position_lsb, int offset_code, int gain_code, logic zero_level);
+        return (zero_level ? 0.0 : position_lsb * (256.0 + gain_code) / 256.0) + offset_code / 2.0 + 0.5;
+    endfunction
+
+    function automatic int clipped_code(real level);
+        if (level < 1.0) return 0;
+        if (level >= 256.0) return 255;
+        return int'($floor(level));
+    endfunction
+
+    function automatic logic near_threshold(real level);
+        real fraction;
+        fraction = level - $floor(level);
+        return level > -1.0 / 16 && level < 256.0 + 1.0 / 16 && (fraction < 1.0 / 16 || fraction > 15.0 / 16);
+    endfunction
+
+    task automatic check_period(int period, logic high, logic [5:0] offset_bits, string name);
+        logic       want_rst_fg, want_sample, want_halfn;
+        logic [5:0] want_trimn;
+        logic       resetting;
+        string      phase, where;
+        resetting = period < 2;
+        want_rst_fg = period == 0 || (period == 1 && high);
+        want_sample = resetting && !zero;
+        want_halfn = !resetting;
+        want_trimn = {~(offset_bits[5] & resetting), ~(offset_bits[4:0] & {5{!resetting}})};
+        if (high) phase = "high";
+        else      phase = "low";
+        where = $sformatf("in period %0d %s of %s", period, phase, name);
+        if (model.rst_fg !== want_rst_fg || model.sample !== want_sample || model.halfn !== want_halfn)
+            fail($sformatf("RST_FG is %b, SAMPLE %b and HALFN %b %s, want %b, %b and %b", model.rst_fg,
+                           model.sample, model.halfn, where, want_rst_fg, want_sample, want_halfn));
+        if (model.trimn !== want_trimn)
+            fail($sformatf("TRIMN is %b %s, want %b", model.trimn, where, want_trimn));
+        if (model.bias_en !== 1'b1)
+            fail($sformatf("BIAS_EN is %b %s, want 1", model.bias_en, where));
+        check_gain(where);
+    endtask
+
+    task automatic trimmed(real position_lsb, logic zero_level, int offset_code, int gain_code);
+        string name;
+        logic  seen;
+        real   level;
+        int    code;
+        name = $sformatf("%.2f LSB with ZERO %b, TRIM_OS %0d and TRIM_G %0d", position_lsb, zero_level,
+                         offset_code, gain_code);
+        level = trimmed_level(position_lsb, offset_code, gain_code, zero_level);
+        code = clipped_code(level);
+        if (near_threshold(level)) fail($sformatf("%s lies within 1/16 LSB of a threshold", name));
+        vin = position_lsb * LSB;
+        zero = zero_level;
+        trim_os = 6'(offset_code);
+        trim_g = 4'(gain_code);
+        #SETTLE check_gain($sformatf("as TRIM_G changed for %s", name));
+        for (int period = 0; period < CONVERSION_PERIODS; period++) begin
+            if (period > 0) @(posedge clk);
+            #QUARTER check_period(period, 1'b1, trim_os, name);
+            @(negedge clk);
+            #QUARTER check_period(period, 1'b0, trim_os, name);
+        end
+        await_eoc(name, 2, seen);
+        if (seen && d !== 8'(code)) fail($sformatf("D is %0d for %s, want %0d", d, name, code));
     endtask
 
     task automatic release_reset(time after_edge);
@@ -420,6 +530,23 @@ module logic_tb;
         #QUARTER en = 1'b1;
         idle(3, "after EN rose with START low");
         request("START", 1'b0, after_cut_codes[1]);
+
+        // trims and ZERO in a train with START held high, the last case ending it
+        // The front end sleeps after it with the last codes still set, the offset sign bit among them.
+        request("START", 1'b1, TRIM_START_CODE);
+        for (int i = 0; i < TRIMMED; i++) begin
+            if (i == TRIMMED - 1) end_train();
+            trimmed(trim_inputs[i], trim_zeros[i][0], trim_offsets[i], trim_gains[i]);
+        end
+        fall_asleep("as the trimmed train's last EOC rises");
+        idle(3, "after the trimmed train");
+
+        // EN low in a trimmed search, where the offset trim plates must return to VSS at once
+        asleep = 1'b0;
+        trim_os = 6'(TRIM_CUT_OFFSET);
+        trim_g = 4'(TRIM_CUT_GAIN);
+        send_request("START", 1'b1, TRIM_CUT_CODE);
+        cut_by_en(5, "a trimmed search");
 
         // the last EOC's fall
         #(PERIOD + HALF);

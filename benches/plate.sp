@@ -1,11 +1,12 @@
 lux_plate input plate settling across the range, switch overlap and plate drivers
 
-xplate sample halfn dacn_odd dacn_odd dacn_off dacn_odd dacn_off dacn_odd dacn6 dacn7 in
-+ pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vref vdd 0 lux_plate
+xplate sample halfn dacn_odd dacn_odd dacn_off dacn_odd dacn_off dacn_odd dacn6 dacn7 trimn0 trimn1 trimn2
++ trimn3 trimn4 trimn5 gain0 gain1 gain2 gain3 in pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pt0 pt1 pt2 pt3 pt4 pt5
++ pg0 pg1 pg2 pg3 vref vdd 0 lux_plate
 
 * plate loads, the drawn core from its extraction
 * VR is held, and the pair sits on it so that it carries no current.
-xcore pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 rst vr vr vr vr 0 lux_fgcore
+xcore pin ph pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pg0 pg1 pg2 pg3 pt0 pt1 pt2 pt3 pt4 pt5 rst vr vr vr vr 0 lux_fgcore
 vvr vr 0 0.8
 
 * routes from the drivers to the core's ports, as lux_frontend estimates them
@@ -19,6 +20,16 @@ cwire_pb4 pb4 0 10f
 cwire_pb5 pb5 0 10f
 cwire_pb6 pb6 0 10f
 cwire_pb7 pb7 0 10f
+cwire_pt0 pt0 0 10f
+cwire_pt1 pt1 0 10f
+cwire_pt2 pt2 0 10f
+cwire_pt3 pt3 0 10f
+cwire_pt4 pt4 0 10f
+cwire_pt5 pt5 0 10f
+cwire_pg0 pg0 0 10f
+cwire_pg1 pg1 0 10f
+cwire_pg2 pg2 0 10f
+cwire_pg3 pg3 0 10f
 
 * supplies
 vdd vdd 0 {vdd}
@@ -65,6 +76,22 @@ rdacn_odd dacn_odd_source dacn_odd 1k
 * bits 4 and 2, clear in every code
 vdacn_off dacn_off_source 0 {vdd}
 rdacn_off dacn_off_source dacn_off 1k
+
+* trims at code 0, as the logic leaves them with its trim inputs low
+* Every offset trim plate stays on VSS, PG3 follows PIN, and the other gain plates stay on VSS.
+vtrimn trimn_source 0 {vdd}
+rtrimn0 trimn_source trimn0 1k
+rtrimn1 trimn_source trimn1 1k
+rtrimn2 trimn_source trimn2 1k
+rtrimn3 trimn_source trimn3 1k
+rtrimn4 trimn_source trimn4 1k
+rtrimn5 trimn_source trimn5 1k
+vgain gain_source 0 0
+rgain0 gain_source gain0 1k
+rgain1 gain_source gain1 1k
+rgain2 gain_source gain2 1k
+vgain3 gain3_source 0 {vdd}
+rgain3 gain3_source gain3 1k
 
 * tight tolerance, since the error is read in tens of microvolts
 .option reltol=1e-5

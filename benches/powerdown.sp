@@ -10,13 +10,15 @@ powerdown: lux_adc converting, then EN low, and each supply's current in three p
 .include $ROOT/spice/lux_frontend.spice
 .include $ROOT/benches/modes.inc
 .include $ROOT/benches/logic_cells.inc
+.include $ROOT/benches/untrimmed.inc
 
 vfrontend vdd vdd_frontend 0
 vlogic vdd vdd_logic 0
 xfront vdd_frontend vdd_frontend 0 vref ibias bias_en in latch_clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3
-+ dacn4 dacn5 dacn6 dacn7 cmp lux_frontend
-xsar clk rst_n en start cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 bias_en latch_clk
-+ d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd_logic 0 lux_sar
++ dacn4 dacn5 dacn6 dacn7 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 gain0 gain1 gain2 gain3 cmp lux_frontend
+xsar clk rst_n en start zero trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_os5 trim_g0 trim_g1 trim_g2 trim_g3
++ cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 trimn0 trimn1 trimn2 trimn3 trimn4
++ trimn5 gain0 gain1 gain2 gain3 bias_en latch_clk d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd_logic 0 lux_sar
 
 * EN rises at 160 us, EN falls and CLK stops at 760 us, CLK runs again from 1.76 ms, and RST_N falls at 2.16 ms
 vrun clk_run 0 pwl(0 1 760u 1 760.005u 0 1.76m 0 1.760005m 1)

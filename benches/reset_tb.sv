@@ -14,13 +14,20 @@ module reset_tb;
     logic       cmp;
     logic       rst_fg, sample, halfn, bias_en, latch_clk, eoc;
     logic [7:0] dacn, d;
+    logic [5:0] trimn;
+    logic [3:0] gain;
+
+    // trim inputs, set to other codes in reset below
+    logic       zero = 1'b0;
+    logic [5:0] trim_os = 6'b101011;
+    logic [3:0] trim_g = 4'b1011;
 
     logic armed = 1'b0;
     int   unknown_outputs = 0;
     int   seed = 11;
 
-    lux_sar dut (.clk, .rst_n, .en, .start, .cmp, .rst_fg, .sample, .halfn, .dacn, .bias_en, .latch_clk, .d,
-                 .eoc);
+    lux_sar dut (.clk, .rst_n, .en, .start, .zero, .trim_os, .trim_g, .cmp, .rst_fg, .sample, .halfn, .dacn,
+                 .trimn, .gain, .bias_en, .latch_clk, .d, .eoc);
 
     always #HALF clk = ~clk;
 
@@ -48,6 +55,8 @@ module reset_tb;
         check("sample", $isunknown(sample), $sformatf("%b", sample));
         check("halfn", $isunknown(halfn), $sformatf("%b", halfn));
         check("dacn", $isunknown(dacn), $sformatf("%b", dacn));
+        check("trimn", $isunknown(trimn), $sformatf("%b", trimn));
+        check("gain", $isunknown(gain), $sformatf("%b", gain));
         check("bias_en", $isunknown(bias_en), $sformatf("%b", bias_en));
         check("latch_clk", $isunknown(latch_clk), $sformatf("%b", latch_clk));
         check("d", $isunknown(d), $sformatf("%b", d));
@@ -59,6 +68,8 @@ module reset_tb;
     always @(sample) check("sample", $isunknown(sample), $sformatf("%b", sample));
     always @(halfn)  check("halfn", $isunknown(halfn), $sformatf("%b", halfn));
     always @(dacn)   check("dacn", $isunknown(dacn), $sformatf("%b", dacn));
+    always @(trimn)  check("trimn", $isunknown(trimn), $sformatf("%b", trimn));
+    always @(gain)   check("gain", $isunknown(gain), $sformatf("%b", gain));
     always @(bias_en) check("bias_en", $isunknown(bias_en), $sformatf("%b", bias_en));
     always @(latch_clk) check("latch_clk", $isunknown(latch_clk), $sformatf("%b", latch_clk));
     always @(d)      check("d", $isunknown(d), $sformatf("%b", d));
@@ -84,8 +95,9 @@ module reset_tb;
         repeat (2 + 4 * 10 + 6) @(posedge clk);
         #30_000 rst_n = 1'b0;
 
-        // a release in the high phase and three conversions
+        // ZERO and other trim codes while in reset, then a release in the high phase and three conversions
         repeat (2) @(posedge clk);
+        {zero, trim_os, trim_g} = {1'b1, 6'b011111, 4'b0111};
         #20_000 rst_n = 1'b1;
         repeat (3 + 3 * 10) @(posedge clk);
 
@@ -131,10 +143,11 @@ module reset_tb;
         #75_000 en = 1'b1;
         repeat (2 + 10 + 3) @(posedge clk);
 
-        // a reset with START low, whose period 0 goes to sleep, and one single conversion
+        // a reset with START low, whose period 0 goes to sleep, and one single conversion with other trim codes
         #75_000 start = 1'b0;
         repeat (2) @(posedge clk);
         #75_000 rst_n = 1'b0;
+        {zero, trim_os, trim_g} = {1'b0, 6'b100000, 4'b1000};
         repeat (2) @(posedge clk);
         #75_000 rst_n = 1'b1;
         repeat (6) @(posedge clk);

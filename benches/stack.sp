@@ -1,13 +1,13 @@
 stack: lux_adc on the photodiode stack at two light levels, beside an unloaded copy of the stack
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/untrimmed.inc
 
-xsar clk rst_n vdd vdd cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 bias_en latch_clk
-+ d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd_logic 0 lux_sar_cosim
+xsar clk rst_n vdd vdd zero trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_os5 trim_g0 trim_g1 trim_g2 trim_g3
++ cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 trimn0 trimn1 trimn2 trimn3 trimn4
++ trimn5 gain0 gain1 gain2 gain3 bias_en latch_clk d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd_logic 0 lux_sar_cosim
 
-* photodiode stack, three diodes in open-circuit mode
-* IS is set at -40 C so that the three give 1.1 V at 10 uA there.
-.model photodiode d(is=1.186e-13 n=1 eg=1.11 xti=3 cjo=10p tnom=-40)
+.include $ROOT/benches/photodiode.inc
 
 * the light steps while the first conversion searches
 * Part 1 falls from 10 uA to 100 nA, so the reset meets the slowest recovery.
@@ -15,21 +15,9 @@ xsar clk rst_n vdd vdd cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dac
 .param second = {part == 1 ? 100n : part == 2 ? 1u : 10u}
 vlight light 0 pwl(0 {first} 0.600m {first} 0.601m {second})
 
-* loaded stack on IN
-bphoto1 n1 in i = v(light)
-dstack1 in n1 photodiode
-bphoto2 n2 n1 i = v(light)
-dstack2 n1 n2 photodiode
-bphoto3 0 n2 i = v(light)
-dstack3 n2 0 photodiode
-
-* unloaded copy
-bopen1 r1 open i = v(light)
-dopen1 open r1 photodiode
-bopen2 r2 r1 i = v(light)
-dopen2 r1 r2 photodiode
-bopen3 0 r2 i = v(light)
-dopen3 r2 0 photodiode
+* the loaded stack on IN, and an unloaded copy
+xstack in light 0 photodiode_stack
+xopen open light 0 photodiode_stack
 
 .save v(open) v(in)
 

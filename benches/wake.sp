@@ -5,11 +5,13 @@ wake: lux_adc powered down from the start, EN rising after 205 us, and the first
 .include $ROOT/spice/lux_frontend.spice
 .include $ROOT/benches/modes.inc
 .include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/untrimmed.inc
 
 xfront vdd vdd 0 vref ibias bias_en in latch_clk rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6
-+ dacn7 cmp lux_frontend
-xsar clk rst_n en start cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 bias_en latch_clk
-+ d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd 0 lux_sar_cosim
++ dacn7 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 gain0 gain1 gain2 gain3 cmp lux_frontend
+xsar clk rst_n en start zero trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_os5 trim_g0 trim_g1 trim_g2 trim_g3
++ cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 trimn0 trimn1 trimn2 trimn3 trimn4
++ trimn5 gain0 gain1 gain2 gain3 bias_en latch_clk d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd 0 lux_sar_cosim
 
 vrun clk_run 0 1
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd})

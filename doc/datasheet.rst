@@ -14,18 +14,23 @@ corner of the specification, tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and f
 each names the run that gave it and what was simulated. "Extracted core" means the floating-gate core from
 its layout with wiring capacitance, and the other blocks from their schematics with estimated wire loads.
 Runs under build/signoff/ are those of ``make check``; the figures are from the sign-off run of this design
-state.
+state. The last column gives the error at tt after the trim (Trim, below). Its sum takes the offset trim with
+TRIM_G at 0, where the offset term becomes the zero's residual after the trim. Its last two rows are the
+residuals that the trim bench reads on the transistors at the internal zero and at the reference level, with
+both codes as the procedure finds them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 10 10 44
+   :widths: 24 9 9 9 11 38
 
    * - Contribution (LSB)
      - tt
      - ss_cold
      - ff_hot
+     - tt, trimmed
      - Run, and what it simulates
    * - Quantisation
+     - ±0.50
      - ±0.50
      - ±0.50
      - ±0.50
@@ -35,17 +40,21 @@ state.
      - ±1.27
      - ±1.02
      - ±1.07
+     - 0 to +0.50
      - Offset bench on the extracted core with schematic blocks. At tt 100 fixed-seed samples
        (``make offset_samples``, sigma 1.98 mV, doc/offset_tt.txt), at ss_cold and ff_hot 30 samples from
        ``signoff sim signoff/lux_adc.toml offset --corner ss_cold,ff_hot --samples 30`` (1.59 and 1.68 mV,
        run build/runs/offset_corners).
-       Without mismatch the offset is -0.10 to -0.13 mV, under 0.03 LSB.
+       Without mismatch the offset is -0.10 to -0.13 mV, under 0.03 LSB. After the trim the zero reads
+       within one offset step, 0 to 0.5 LSB (trim bench).
    * - Gain from the extracted ratios, at full scale
      - -0.11
      - -0.09
      - -0.13
+     - -0.11
      - core_ratio row of ``make check`` (-0.043, -0.037 and -0.051 %), from the extracted core's netlist.
    * - Gain from C_IN against the DAC, three sigma at full scale
+     - ±0.10
      - ±0.10
      - ±0.10
      - ±0.10
@@ -56,37 +65,45 @@ state.
      - ±0.012
      - ±0.010
      - ±0.014
+     - ±0.012
      - core_droop row of lux_fgcore's sign-off (0.055, 0.047 and 0.065 mV over 1 ms), extracted core.
    * - Noise, three sigma
      - ±0.15
      - ±0.12
      - ±0.18
+     - ±0.15
      - Noise bench of ``make check`` (0.23, 0.18 and 0.28 mV rms), an estimate from ``.noise`` on the
        extracted core, since ngspice has no periodic noise analysis.
    * - Sum of the above
      - ±2.14
      - ±1.84
      - ±1.99
+     - -0.87 to +1.26
      - Worst-case sum.
    * - Limit of the specification
      - ±2
      - ±4
      - ±4
+     - ±2
      - The typical row holds at tt, and the corner row at every corner.
    * - Converter over mismatch
      - -1.07 to +0.93
      - not run
      - not run
+     - zero 0 to +0.50, reference -0.13 to +0.37
      - ``make mismatch``, eight voltages over 10 fixed-seed samples, every block as transistors with the
        extracted core (runs build/mismatch/runs and build/mismatch/part3, doc/mismatch.rst), run before the
-       logic was co-simulated.
+       logic was co-simulated. Trimmed: ``make trim_samples``, 10 samples, each with its own trim (run
+       build/trim/samples).
    * - Converter without mismatch
      - -0.47 to +0.33
      - -0.47 to +0.33
      - -0.47 to +0.33
+     - zero 0 to +0.50, reference +0.12 to +0.24
      - Conversion bench of ``make check``, eight voltages, every analog block as transistors with the
        extracted core and the logic co-simulated from its gate netlist. The codes are the same at all three
-       corners, and the same as with the logic on transistors (doc/cosim_check.txt).
+       corners, and the same as with the logic on transistors (doc/cosim_check.txt). Trimmed: trim bench of
+       ``make check``, whose reference is the stack at 10 uA.
 
 The offset dominates, and with the gain from C_IN against the DAC it is one of two contributions that grow with
 mismatch. Over 100 samples at tt its sigma is 1.98 mV, and the upper end of that sigma's 95 % confidence
@@ -97,7 +114,7 @@ which a sigma of 1.76 mV would just meet at three sigma. A part whose offset lie
 bound, since it also takes the quantisation and the noise at their worst. The corner limit of 4 LSB keeps a
 margin of about 2 LSB. The specification's typical row holds the transistors without mismatch, where the
 error is -0.47 to +0.33 LSB, and over 10 mismatch samples the error stays within -1.07 and +0.93 LSB. The
-one-point trim of offset and gain that the specification names as later work would take both terms out.
+offset trim takes the offset term out, and the worst-case sum at tt is then -0.87 to +1.26 LSB.
 
 The first 30 of the 100 samples give a sigma of 1.59 mV, the same as the 30 samples of ``make check``
 (1.586 mV). Before the power-down devices were added the sign-off's 30 samples gave 1.65 mV, most likely
@@ -145,6 +162,19 @@ Ports
      - input
      - VDD logic
      - conversion request, sampled on the rising edge of CLK
+   * - ZERO
+     - input
+     - VDD logic
+     - high holds the input plate on VSS through the reset, so a conversion reads the converter's own zero;
+       static, low in use
+   * - TRIM_OS[5:0]
+     - input
+     - VDD logic
+     - offset trim, two's complement, 0.5 LSB a step from -16 to +15.5 LSB; static
+   * - TRIM_G[3:0]
+     - input
+     - VDD logic
+     - gain trim, two's complement, one unit of C_IN (0.39 %) a step from -8 to +7 units; static
    * - D[7:0]
      - output
      - VDD logic
@@ -303,6 +333,114 @@ The first conversion after a power-down of 205 us converts 0.910 V to code 194 a
 (wake bench of ``make check``, schematic front end and extracted core, logic co-simulated). EOC comes 12
 periods after EN rises there.
 
+Trim
+----
+
+A one-point trim takes out the converter's own offset, and the gain of the converter with the stack on IN,
+from conversions that a tester makes at a single light level. Two codes set it, both static inputs that the
+host drives from its own register.
+
+The offset trim acts on the dummy floating gate. Six plates of 0.5, 1, 2, 4, 8 and 16 units, taken out of the
+dummy array's grounded units so that both gates keep the same capacitance, each have a plate inverter on VREF.
+A plate whose bit of TRIM_OS is set moves at the edge that starts the search, bits 0 to 4 from VSS up to VREF
+and the sign bit from VREF down to VSS, so the dummy gate moves by the code times half a unit. The code then
+moves by 0.5 LSB a step of TRIM_OS, from -16 to +15.5 LSB, and a larger TRIM_OS gives a larger code. The gain
+trim acts on the input side. C_IN keeps 248 units on the input plate, and four more plates of 8, 4, 2 and 1
+units either follow it through a transmission gate or rest on VSS. The plate of 8 units follows while bit 3 of
+TRIM_G is low and the others while their bit is high, so code 0 gives C_IN its 256 units and each step moves
+it by one unit, 0.39 % of the gain. The dummy array holds seven more grounded units, so that both gates still
+match.
+
+ZERO holds the input plate on VSS through the reset. The conversion then reads the converter's own zero with no
+light, and that is why a single light level serves for both codes: the offset is found first without light,
+and the reference light then sets only the gain.
+
+Procedure
+~~~~~~~~~
+
+1. Hold ZERO high and TRIM_G at 0. Convert once at TRIM_OS = -32, then at each next code up, until the code
+   reads 1 or more. Set TRIM_OS one step below that code. This takes at most 64 conversions, and the
+   internal zero then reads between 0 and 0.5 LSB.
+2. Take ZERO low and light the stack at the reference level, whose ideal reading x (the stack's voltage over
+   4.6875 mV) the tester knows. With TRIM_OS as found, convert once at TRIM_G = -8, then at each next code
+   up, until the code reads floor(x) + 1 or more, at TRIM_G = G. That reading lies between floor(x) + 0.5
+   and one gain step, s = x / 256 LSB, above it. Set TRIM_G = G + round((x - floor(x) - 0.5 - s/2) / s).
+   This takes at most 16 conversions.
+3. Store both codes and drive them on TRIM_OS and TRIM_G with ZERO low.
+
+The trim bench takes the stack at 10 uA as the reference, 0.401 V or 85.5 LSB at 27 C. At 1 uA the stack
+gives only 0.226 V, where a gain step is worth 0.19 LSB (design notes). A code that reads beyond either
+range, TRIM_OS at -32 already reading 1 or TRIM_G at -8 already reading floor(x) + 1, means that the part
+lies outside the trim's range.
+
+Residuals
+~~~~~~~~~
+
+The trim bench finds both codes on the model at tt, with the offset, attenuation and droop from block runs at
+that corner and the capacitances of the extracted core. It then converts the internal zero and the reference
+level on the transistors with those codes, one conversion a run. A conversion of the zero clamps at code 0,
+so each residual is read from both sides of a transition. For the zero, TRIM_OS is stepped by one code (0.5
+LSB) a run from the code found until the first code reads 1. For the reference, IN is stepped by 1/8 LSB a
+run until the code reaches the next one above x. The residual lies within the bracket between the last two
+runs, and the table gives the end of the bracket that lies farther from zero. A trim is done once, at test, so
+ss_cold and ff_hot keep the codes found at tt, which benches/trim_tt.txt records, and each corner's reference
+is the stack's own voltage at 10 uA there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Trim bench, schematic blocks and extracted core
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Codes (TRIM_OS, TRIM_G)
+     - 1, -1 (found)
+     - 1, -1 (from tt)
+     - 1, -1 (from tt)
+   * - Zero, bracket on the transistors (LSB)
+     - 0 to 0.5
+     - 0.5 to 1
+     - 0.5 to 1
+   * - Reference, bracket on the transistors (LSB)
+     - 0.117 to 0.242
+     - -0.544 to -0.419
+     - 0.399 to 0.524
+   * - Reference level
+     - 0.401 V, 85.5 LSB
+     - 1.100 V, 234.7 LSB
+     - 0.009 V, 1.9 LSB
+   * - Zero and reference on the model (LSB)
+     - +0.47 and +0.07
+     - +0.49 and -0.55
+     - +0.45 and +0.44
+   * - Limit of the project's rows
+     - within 0.5
+     - within 1
+     - within 1
+
+The figures come from ``signoff sim signoff/lux_adc.toml trim`` at the three corners (run build/runs/i12_trim5).
+At 85 C the stack's voltage at 10 uA falls to 9 mV, so there the reference reads close to the zero.
+
+Over 10 fixed-seed mismatch samples at tt (``make trim_samples``, run build/trim/samples), each sample's
+trim found its own codes, TRIM_OS from -1 to 2 and TRIM_G from -1 to 0. On the transistors the zero's bracket
+was 0 to 0.5 LSB in every sample after the trim, against brackets from -1 to -0.5 up to 0.5 to 1 LSB before
+it, and the reference read -0.13 to +0.37 LSB after the trim against -0.63 to +0.62 LSB before it. On the
+model the zero moved from -0.54 to +0.57 LSB before the trim to +0.06 to +0.46 LSB after it.
+
+The steps of both codes hold over their whole ranges in every one of 30 mismatch samples of the model on the
+extracted core. Without mismatch an offset step is 0.4965 to 0.5013 LSB and a gain step 0.379 to 0.417 %
+(``signoff sim signoff/lux_adc.toml trim_steps``, run build/runs/i12_trim_steps_b). The gain step is
+0.39 % of the present C_IN, so it falls from 0.40 % at code -8 to 0.38 % at +7, and the step into code 0
+is the largest because the three smaller gain plates come out 0.7 % small in the extraction.
+
+A gain step is worth about 1 LSB at full scale, whatever the reference. The zero's residual of up to 0.5 LSB
+also passes into the gain code, since the reference's reading holds it too. With the stack modelled here the
+converter's own gain error is about 0.1 LSB at full scale, below what a gain step resolves, and after the
+trim at tt the model reads -0.67 LSB near full scale against -0.13 LSB before it. TRIM_G is therefore meant
+for a stack whose own spread moves the reading by more than a gain step, and with TRIM_G at 0 the offset trim
+alone takes the offset term out of the error budget (the trimmed column at the top).
+
 Transfer curve
 --------------
 
@@ -359,7 +497,7 @@ front end's VDD and in VREF.
 Layout
 ------
 
-The floating-gate core is drawn, and the other blocks are schematics. The core measures 334 x 86 um
-(28,551 um2), and its DRC is clean and its LVS matches in lux_fgcore's sign-off.
+The floating-gate core is drawn, and the other blocks are schematics. The core measures 341 x 86 um
+(29,210 um2), and its DRC is clean and its LVS matches in lux_fgcore's sign-off.
 
 .. image:: lux_fgcore_layout.png

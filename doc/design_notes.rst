@@ -427,3 +427,21 @@ the bench's initial condition forced the SR stage behind it. The sequencer ignor
 LATCH_CLK is now held high through the whole reset as well as in power-down, and every run starts with the
 latch in its reset. With the default solver (see the note on KLU above) the operating point of the powerdown bench
 converges without gmin or source stepping.
+
+Trim run read past its end
+--------------------------
+
+The first run of the trim bench stopped with a failed measure. Its deck ran 1.2 ms, and the code is read 50 us
+after EOC, which rose at 1.15001 ms. The deck now runs 1.25 ms, which stays under the 1.5 ms that a transistor
+run of the trim may take.
+
+Gain trim at a low reference tilted the zero across the span
+-------------------------------------------------------------
+
+With the reference at the stack's 1 uA (0.226 V, code 48 at tt) the procedure found a gain code of -2 on the
+model. The internal zero reads between 0 and 0.5 LSB after its trim, 0.47 LSB at tt, and a gain trim that puts
+the reference on its ideal reading turns that residual into a slope, which grows by 255/48 at full scale. The
+reference is now the stack at 10 uA (0.401 V, code 86 at tt), where the same residual grows only by 255/86 and
+one gain step is worth 0.34 LSB at the reference rather than 0.19. The trim bench found a gain code of -1 there
+(trim bench at tt, run build/runs/i12_trim5). The model still reads -0.67 LSB near full scale after the trim,
+against -0.13 LSB before it, since one gain step is worth about 1 LSB at full scale whatever the reference.

@@ -38,6 +38,14 @@ set_input_delay -clock clk 0 $modes
 set_max_delay 5 -ignore_clock_latency -from $modes -to [all_registers -data_pins]
 set_false_path -hold -from $modes
 
+# ZERO and the trim codes
+# The host holds them while a conversion runs and changes them only between conversions, and they pass
+# through gates alone to the front end's outputs. An input delay on the rising edge gives those paths the
+# outputs' budget below, and like the other host inputs they have no hold check.
+set static [get_ports {zero trim_os[*] trim_g[*]}]
+set_input_delay -clock clk 0 $static
+set_false_path -hold -from $static
+
 # host outputs
 # The host registers D and EOC on a rising edge and needs them 1 us ahead of it.
 set_output_delay -clock clk -max 1000 [get_ports {d[*] eoc}]
@@ -48,6 +56,6 @@ set_output_delay -clock clk -min 0 [get_ports {d[*] eoc}]
 # and we leave them 40 us of the 50. LATCH_CLK is CLK held high by AWAKE while the front end sleeps.
 # AWAKE changes on a rising edge and must reach the port while CLK is still high, or the latch would see
 # a false edge, so LATCH_CLK takes the same budget as a data output.
-set front_end [get_ports {dacn[*] halfn sample rst_fg bias_en latch_clk}]
+set front_end [get_ports {dacn[*] trimn[*] gain[*] halfn sample rst_fg bias_en latch_clk}]
 set_output_delay -clock clk -clock_fall -max 40000 $front_end
 set_output_delay -clock clk -clock_fall -min 0 $front_end

@@ -19,7 +19,20 @@ set lower {
     7372473773724737
     7676776107676767
 }
-set trunks {PIN PB7 PB6 PB5 PB4 PB3 PB2 PB1 PB0}
+
+# PG3 columns in row 3; row 12 holds their point images
+set gain3 {3 11 19 27}
+
+# PG0 to PG2 in the middle of the top ring row, from column 12; the dummy ring has VSS units there
+set gain_first 12
+set gain_row 2120212
+
+# offset trim bits of the dummy's row 0, in column order; t stays on VSS
+set trim_row 5453545254535451545354525453545t
+
+# metal 2 trunks beyond each ring, counted out from the array
+set trunks(1) {PIN PB7 PB6 PB5 PB4 PB3 PB2 PB1 PB0 PG3 PG2 PG1 PG0}
+set trunks(-1) {PT5 PT4 PT3 PT2 PT1}
 
 proc um {value} { return [format "%.3fum" $value] }
 
@@ -51,11 +64,20 @@ proc UE {layer x1 y1 x2 y2} {
     E $layer [expr {$::sx * ($::ox + $x1)}] [expr {$::oy + $y1}] [expr {$::sx * ($::ox + $x2)}] [expr {$::oy + $y2}]
 }
 
+proc UL {name layer x1 y1 x2 y2} {
+    set x1 [expr {$::sx * ($::ox + $x1)}]
+    set x2 [expr {$::sx * ($::ox + $x2)}]
+    label_at $name $layer $x1 [expr {$::oy + $y1}] $x2 [expr {$::oy + $y2}]
+}
+
 # metal 1 track centres in the gap under a row, counted down from the row's capm
 proc track_y {k} { return [expr {-0.21 - 0.34 * $k}] }
 
 proc net_of {row col} {
-    if {($row + $col) % 2 == 0} { return PIN }
+    if {($row + $col) % 2 == 0} {
+        if {($row == 3 && $col in $::gain3) || ($row == 12 && (31 - $col) in $::gain3)} { return PG3 }
+        return PIN
+    }
     set slot [expr {$col / 2}]
     if {$row < 8} {
         set code [string index [lindex $::lower $row] $slot]
@@ -67,9 +89,21 @@ proc net_of {row col} {
     return PB$code
 }
 
-proc ring_site {row col} { expr {$row < 0 || $row > 15 || $col < 0 || $col > 31} }
+proc gain_site {row col} { expr {$row == 16 && $col >= $::gain_first && $col < $::gain_first + 7} }
+proc ring_site {row col} { expr {($row < 0 || $row > 15 || $col < 0 || $col > 31) && ![gain_site $row $col]} }
 proc exit_site {row col} { expr {$col == -1 && ($row == 7 || $row == 8)} }
 proc half_site {row col} { expr {$row == -1 && $col == 0} }
+
+# bus of a unit's bottom plate, or none for a plate on the shield
+proc bus_of {side row col} {
+    if {[ring_site $row $col]} { return {} }
+    if {$side == 1} {
+        if {[gain_site $row $col]} { return PG[string index $::gain_row [expr {$col - $::gain_first}]] }
+        return [net_of $row $col]
+    }
+    if {$row == 0 && [string index $::trim_row $col] ne "t"} { return PT[string index $::trim_row $col] }
+    return {}
+}
 
 # unit: capm with contact and metal 4, metal 3 plate with a tab below, via2 on the tab
 proc unit {{w 3.0} {h 3.0}} {
@@ -99,14 +133,17 @@ proc ring_strap {} {
 # track order under each row: PIN, then the bits from the MSB down, then VSS. A unit's shield hole
 # reaches down to its own track only, so a bus shows through the holes of the lighter bits' units
 # alone; bit j then gains about j crossings' worth at its carry, where tracks in name order gave
-# every bus every hole of its row and left the MSB's carry at -0.12 unit
-set order {PIN PB7 PB6 PB5 PB4 PB3 PB2 PB1 PB0 VSS}
-for {set i 0} {$i <= 15} {incr i} {
-    set nets {}
-    for {set j 0} {$j <= 31} {incr j} { lappend nets [net_of $i $j] }
-    set tracks($i) {}
-    foreach net $order {
-        if {$net in $nets} { lappend tracks($i) $net }
+# every bus every hole of its row and left the MSB's carry at -0.12 unit. PG3 goes right after PIN,
+# so the bits' tracks in its two rows move down by one place and see the same holes as before.
+set order {PIN PG3 PB7 PB6 PB5 PB4 PB3 PB2 PB1 PB0 VSS PG2 PG1 PG0 PT5 PT4 PT3 PT2 PT1}
+foreach side {1 -1} {
+    for {set i 0} {$i <= 16} {incr i} {
+        set nets {}
+        for {set j 0} {$j <= 31} {incr j} { lappend nets [bus_of $side $i $j] }
+        set tracks($side,$i) {}
+        foreach net $order {
+            if {$net in $nets} { lappend tracks($side,$i) $net }
+        }
     }
 }
 
@@ -120,13 +157,14 @@ foreach side {1 -1} {
             if {[half_site $i $j]} {
                 site $side $i $j [expr {3.0 - 2.075}]
                 UE m2 -0.14 -0.14 3.14 2.215
-                if {$side == 1} { UE m2 1.595 -3.0 2.245 -0.14 }
+                UE m2 1.595 -3.0 2.245 -0.14
                 continue
             }
             site $side $i $j
             UE m2 -0.14 -0.14 3.14 3.14
-            if {$side == 1 && ![ring_site $i $j]} {
-                set k [lsearch -exact $tracks($i) [net_of $i $j]]
+            set bus [bus_of $side $i $j]
+            if {$bus ne ""} {
+                set k [lsearch -exact $tracks($side,$i) $bus]
                 UE m2 2.515 -0.56 4.04 0.06
                 UE m2 3.44 [expr {[track_y $k] - 0.27}] 4.04 0.06
             }
@@ -140,10 +178,8 @@ foreach side {1 -1} {
             if {[half_site $i $j]} {
                 site $side $i $j [expr {3.0 - 2.075}]
                 unit 2.08 2.075
-                if {$side == 1} {
-                    U m2 1.735 -1.925 2.105 -0.14
-                    label_at PH metal2 [expr {$ox + 1.735}] [expr {$oy - 1.925}] [expr {$ox + 2.105}] [expr {$oy - 1.525}]
-                }
+                U m2 1.735 -1.925 2.105 -0.14
+                UL [expr {$side == 1 ? "PH" : "PT0"}] metal2 1.735 -1.925 2.105 -1.525
                 site $side $i $j
                 U m4 0.4 2.805 0.9 [expr {$PY + 0.195}]
                 continue
@@ -154,9 +190,11 @@ foreach side {1 -1} {
                 ring_strap
                 continue
             }
-            if {$j < 31} { U m4 2.805 1.25 [expr {$PX + 0.195}] 1.75 }
-            if {$i < 15} { U m4 0.4 2.805 0.9 [expr {$PY + 0.195}] }
-            if {$side == 1} { island [lsearch -exact $tracks($i) [net_of $i $j]] }
+            # the gain units of the top ring row hang from row 15 alone, clear of the ring straps beside them
+            if {$j < 31 && $i < 16} { U m4 2.805 1.25 [expr {$PX + 0.195}] 1.75 }
+            if {$i < 15 || [gain_site [expr {$i + 1}] $j]} { U m4 0.4 2.805 0.9 [expr {$PY + 0.195}] }
+            set bus [bus_of $side $i $j]
+            if {$bus ne ""} { island [lsearch -exact $tracks($side,$i) $bus] }
         }
     }
 
@@ -179,22 +217,24 @@ proc via1_pad {x y} {
     R m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
-for {set i 0} {$i <= 15} {incr i} {
-    foreach net $tracks($i) {
-        set y [expr {$i * $PY + [track_y [lsearch -exact $tracks($i) $net]]}]
-        if {$net eq "VSS"} {
-            set x [expr {$XR + 33 * $PX + 3.74}]
-        } else {
-            set x [expr {$XT + 0.7 * [lsearch -exact $trunks $net] + 0.2}]
+foreach side {1 -1} {
+    for {set i 0} {$i <= 16} {incr i} {
+        foreach net $tracks($side,$i) {
+            set y [expr {$i * $PY + [track_y [lsearch -exact $tracks($side,$i) $net]]}]
+            if {$net eq "VSS"} {
+                set x [expr {$XR + 33 * $PX + 3.74}]
+            } else {
+                set x [expr {$XT + 0.7 * [lsearch -exact $trunks($side) $net] + 0.2}]
+            }
+            R m1 [expr {$side * ($XR + $PX + 3.5)}] [expr {$y - 0.07}] [expr {$side * ($x + 0.16)}] [expr {$y + 0.07}]
+            via1_pad [expr {$side * $x}] $y
         }
-        R m1 [expr {$XR + $PX + 3.5}] [expr {$y - 0.07}] [expr {$x + 0.16}] [expr {$y + 0.07}]
-        via1_pad $x $y
     }
-}
-foreach net $trunks {
-    set x [expr {$XT + 0.7 * [lsearch -exact $trunks $net]}]
-    R m2 $x [expr {[track_y 4] - 0.3}] [expr {$x + 0.4}] $YT
-    label_at $net metal2 $x [expr {$YT - 0.4}] [expr {$x + 0.4}] $YT
+    foreach net $trunks($side) {
+        set x [expr {$XT + 0.7 * [lsearch -exact $trunks($side) $net]}]
+        R m2 [expr {$side * $x}] [expr {[track_y 4] - 0.3}] [expr {$side * ($x + 0.4)}] $YT
+        label_at $net metal2 [expr {$side * $x}] [expr {$YT - 0.4}] [expr {$side * ($x + 0.4)}] $YT
+    }
 }
 label_at VSS metal2 [expr {$XR + 1.0}] [expr {-$PY - 0.7}] [expr {$XR + 2.0}] [expr {-$PY - 0.3}]
 

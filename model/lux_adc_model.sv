@@ -6,7 +6,7 @@
 
 module lux_adc_model #(
     // capacitances from the gate to each plate, dummy couplings subtracted (F)
-    parameter real C_IN    = 5.12e-12,
+    parameter real C_IN    = 4.96e-12,
     parameter real C_HALF  = 10.0e-15,
     parameter real C_BIT0  = 20.0e-15,
     parameter real C_BIT1  = 40.0e-15,
@@ -16,8 +16,20 @@ module lux_adc_model #(
     parameter real C_BIT5  = 640.0e-15,
     parameter real C_BIT6  = 1.28e-12,
     parameter real C_BIT7  = 2.56e-12,
+    // gain trim plates, which follow the input plate while enabled (F)
+    parameter real C_GAIN0 = 20.0e-15,
+    parameter real C_GAIN1 = 40.0e-15,
+    parameter real C_GAIN2 = 80.0e-15,
+    parameter real C_GAIN3 = 160.0e-15,
+    // offset trim plates on the dummy gate, so their couplings count negative (F)
+    parameter real C_TRIM0 = -10.0e-15,
+    parameter real C_TRIM1 = -20.0e-15,
+    parameter real C_TRIM2 = -40.0e-15,
+    parameter real C_TRIM3 = -80.0e-15,
+    parameter real C_TRIM4 = -160.0e-15,
+    parameter real C_TRIM5 = -320.0e-15,
     // the gate's total, gate and junction capacitance included (F)
-    parameter real C_TOTAL = 10.45e-12,
+    parameter real C_TOTAL = 10.59e-12,
     // comparator offset at the gate (V)
     parameter real OFFSET  = 0.0,
     // droop rates at the gate (V/s), measured with the gate at GATE_LOW and GATE_HIGH from the dummy (V)
@@ -32,6 +44,9 @@ module lux_adc_model #(
     input  logic       rst_n,
     input  logic       en,
     input  logic       start,
+    input  logic       zero,
+    input  logic [5:0] trim_os,
+    input  logic [3:0] trim_g,
     output logic [7:0] d,
     output logic       eoc
 );
@@ -39,9 +54,11 @@ module lux_adc_model #(
     logic       cmp = 1'b0;
     logic       rst_fg, sample, halfn, bias_en, latch_clk;
     logic [7:0] dacn;
+    logic [5:0] trimn;
+    logic [3:0] gain;
 
-    lux_sar sar (.clk, .rst_n, .en, .start, .cmp, .rst_fg, .sample, .halfn, .dacn, .bias_en, .latch_clk, .d,
-                 .eoc);
+    lux_sar sar (.clk, .rst_n, .en, .start, .zero, .trim_os, .trim_g, .cmp, .rst_fg, .sample, .halfn, .dacn,
+                 .trimn, .gain, .bias_en, .latch_clk, .d, .eoc);
 
     initial
         if (GATE_LOW == GATE_HIGH) begin
@@ -50,13 +67,18 @@ module lux_adc_model #(
         end
 
     // plate voltages
-    // The input plate follows IN until the sample gate opens, the half unit sits at VREF during reset,
-    // and a DAC plate is at VREF while its inverter's input is low.
+    // The input plate follows IN until the sample gate opens, and an enabled gain plate follows it. The half
+    // unit sits at VREF during reset, and a DAC or offset trim plate is at VREF while its inverter's input is
+    // low.
     function automatic real plate_charge();
+        real input_cap;
         real charge;
-        charge = C_IN * (sample ? vin : 0.0) + C_HALF * (halfn ? 0.0 : vref)
+        input_cap = C_IN + C_GAIN0 * gain[0] + C_GAIN1 * gain[1] + C_GAIN2 * gain[2] + C_GAIN3 * gain[3];
+        charge = input_cap * (sample ? vin : 0.0) + C_HALF * (halfn ? 0.0 : vref)
                + vref * (C_BIT0 * !dacn[0] + C_BIT1 * !dacn[1] + C_BIT2 * !dacn[2] + C_BIT3 * !dacn[3]
-                       + C_BIT4 * !dacn[4] + C_BIT5 * !dacn[5] + C_BIT6 * !dacn[6] + C_BIT7 * !dacn[7]);
+                       + C_BIT4 * !dacn[4] + C_BIT5 * !dacn[5] + C_BIT6 * !dacn[6] + C_BIT7 * !dacn[7])
+               + vref * (C_TRIM0 * !trimn[0] + C_TRIM1 * !trimn[1] + C_TRIM2 * !trimn[2]
+                       + C_TRIM3 * !trimn[3] + C_TRIM4 * !trimn[4] + C_TRIM5 * !trimn[5]);
         return charge;
     endfunction
 
@@ -89,7 +111,7 @@ module lux_adc_model #(
         drooped_at = $realtime;
     endfunction
 
-    always @(sample, halfn, dacn, vin, vref) begin
+    always @(sample, halfn, dacn, trimn, gain, vin, vref) begin
         integrate_droop();
         held_charge = plate_charge();
     end

@@ -4,7 +4,7 @@
 module model_tb;
 
     // the model's parameters, set with iverilog -P from block runs
-    parameter real C_IN    = 5.12e-12;
+    parameter real C_IN    = 4.96e-12;
     parameter real C_HALF  = 10.0e-15;
     parameter real C_BIT0  = 20.0e-15;
     parameter real C_BIT1  = 40.0e-15;
@@ -14,7 +14,17 @@ module model_tb;
     parameter real C_BIT5  = 640.0e-15;
     parameter real C_BIT6  = 1.28e-12;
     parameter real C_BIT7  = 2.56e-12;
-    parameter real C_TOTAL = 10.45e-12;
+    parameter real C_GAIN0 = 20.0e-15;
+    parameter real C_GAIN1 = 40.0e-15;
+    parameter real C_GAIN2 = 80.0e-15;
+    parameter real C_GAIN3 = 160.0e-15;
+    parameter real C_TRIM0 = -10.0e-15;
+    parameter real C_TRIM1 = -20.0e-15;
+    parameter real C_TRIM2 = -40.0e-15;
+    parameter real C_TRIM3 = -80.0e-15;
+    parameter real C_TRIM4 = -160.0e-15;
+    parameter real C_TRIM5 = -320.0e-15;
+    parameter real C_TOTAL = 10.59e-12;
     parameter real OFFSET  = 0.0;
     parameter real DROOP_LOW  = 0.0;
     parameter real DROOP_HIGH = 0.0;
@@ -30,15 +40,20 @@ module model_tb;
     logic       rst_n;
     logic       en = 1'b1;
     logic       start = 1'b1;
+    logic       zero = 1'b0;
+    logic [5:0] trim_os = 6'd0;
+    logic [3:0] trim_g = 4'd0;
     logic [7:0] d;
     logic       eoc;
 
     lux_adc_model #(
         .C_IN(C_IN), .C_HALF(C_HALF), .C_BIT0(C_BIT0), .C_BIT1(C_BIT1), .C_BIT2(C_BIT2), .C_BIT3(C_BIT3),
-        .C_BIT4(C_BIT4), .C_BIT5(C_BIT5), .C_BIT6(C_BIT6), .C_BIT7(C_BIT7), .C_TOTAL(C_TOTAL),
+        .C_BIT4(C_BIT4), .C_BIT5(C_BIT5), .C_BIT6(C_BIT6), .C_BIT7(C_BIT7), .C_GAIN0(C_GAIN0),
+        .C_GAIN1(C_GAIN1), .C_GAIN2(C_GAIN2), .C_GAIN3(C_GAIN3), .C_TRIM0(C_TRIM0), .C_TRIM1(C_TRIM1),
+        .C_TRIM2(C_TRIM2), .C_TRIM3(C_TRIM3), .C_TRIM4(C_TRIM4), .C_TRIM5(C_TRIM5), .C_TOTAL(C_TOTAL),
         .OFFSET(OFFSET), .DROOP_LOW(DROOP_LOW), .DROOP_HIGH(DROOP_HIGH), .GATE_LOW(GATE_LOW),
         .GATE_HIGH(GATE_HIGH)
-    ) adc (.vin, .vref, .clk, .rst_n, .en, .start, .d, .eoc);
+    ) adc (.vin, .vref, .clk, .rst_n, .en, .start, .zero, .trim_os, .trim_g, .d, .eoc);
 
     // clock and reset as in the conversion bench
     // CLK rises at 50 us and every 100 us after, RST_N is released at 40 us, and EN and START stay high.
@@ -58,20 +73,33 @@ module model_tb;
     end
 
     // one code a conversion, read half a period after EOC rises
-    task automatic report(real volts);
+    task automatic wait_code();
         @(posedge eoc);
         #HALF;
         if ($isunknown(d)) begin
             $display("model_tb: unknown code at %0t", $time);
             $fatal(1);
         end
+    endtask
+
+    task automatic report(real volts);
+        wait_code();
         $display("vin_v = %.9f code = %0d", volts, d);
     endtask
 
-    // Two voltages with the step 0.6 ms after the start, as in the conversion bench, or a ramp that
-    // moves at each EOC, while the input plate is on IN for the next sample.
+    // Two voltages with the step 0.6 ms after the start, as in the conversion bench, a ramp that moves at
+    // each EOC while the input plate is on IN for the next sample, or conversions asked for one a line on
+    // standard input ("vin zero trim_os trim_g", the codes signed), each answered with its code.
     real first, second, ramp_from, ramp_step;
     int  ramp_count;
+    int  requests;
+    int  fields;
+    int  zero_level, offset_code, gain_code;
+    real request_vin;
+    string line;
+
+    localparam int STDIN = 32'h8000_0000;
+    localparam int STDOUT = 32'h8000_0001;
 
     initial begin
         if ($value$plusargs("first=%f", first) && $value$plusargs("second=%f", second)) begin
@@ -92,8 +120,29 @@ module model_tb;
                 @(posedge eoc);
                 #HALF $display("%.9f %0d", vin, d);
             end
+        end else if ($test$plusargs("requests")) begin
+            @(posedge eoc);
+            #HALF;
+            requests = 0;
+            while ($fgets(line, STDIN) > 0) begin
+                fields = $sscanf(line, "%f %d %d %d", request_vin, zero_level, offset_code, gain_code);
+                if (fields != 4 || zero_level < 0 || zero_level > 1 || offset_code < -32 || offset_code > 31
+                    || gain_code < -8 || gain_code > 7) begin
+                    $display("model_tb: cannot read the request %s", line);
+                    $fatal(1);
+                end
+                vin = request_vin;
+                zero = zero_level[0];
+                trim_os = offset_code[5:0];
+                trim_g = gain_code[3:0];
+                wait_code();
+                $display("code = %0d", d);
+                $fflush(STDOUT);
+                requests++;
+            end
+            $display("requests = %0d", requests);
         end else begin
-            $display("model_tb: give +first= and +second=, or +ramp_from=, +ramp_step= and +ramp_count=");
+            $display("model_tb: give +first= and +second=, +ramp_from=, +ramp_step= and +ramp_count=, or +requests");
             $fatal(1);
         end
         $finish;

@@ -1,20 +1,26 @@
-// This is the SAR control of lux_adc. A conversion takes ten clock periods, two with the floating gates in
-// reset and the input plate on IN and eight that try the bits from bit 7 down, and its result loads with a
-// one-period EOC as the counter wraps to period 0. A rising edge that sees START high requests a conversion,
-// which starts at the next rising edge, and conversions follow back to back while START stays high. Between
-// conversions and while EN is low, the front end is powered down with every plate on VSS and both gates on
-// VR, and the sequencer's clock is stopped.
+// This is the SAR control of lux_adc, which also steps the offset trim plates as the search begins and sets
+// the gain trim plates from TRIM_G. A conversion takes ten clock periods, two with the floating gates in reset
+// and the input plate on IN (on VSS while ZERO is high) and eight that try the bits from bit 7 down, and its
+// result loads with a one-period EOC as the counter wraps to period 0. A rising edge that sees START high
+// requests a conversion, which starts at the next rising edge, and conversions follow back to back while
+// START stays high. Between conversions and while EN is low, the front end is powered down with every plate
+// on VSS and both gates on VR, and the sequencer's clock is stopped.
 
 module lux_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic       start,
+    input  logic       zero,
+    input  logic [5:0] trim_os,
+    input  logic [3:0] trim_g,
     input  logic       cmp,
     output logic       rst_fg,
     output logic       sample,
     output logic       halfn,
     output logic [7:0] dacn,
+    output logic [5:0] trimn,
+    output logic [3:0] gain,
     output logic       bias_en,
     output logic       latch_clk,
     output logic [7:0] d,
@@ -155,13 +161,25 @@ module lux_sar (
     // every run starts from a latch whose state the reset defines. reset_n rises just after a falling edge
     // of CLK, so LATCH_CLK can fall there only once.
     logic powered;
+    logic resetting;
+    logic searching;
 
     assign powered   = reset_n ? (awake & en_sync) : en;
+    assign resetting = powered & reset_phase;
+    assign searching = powered & ~reset_phase;
     assign rst_fg    = ~powered | (reset_phase & ~sampled);
-    assign sample    = powered & reset_phase;
-    assign halfn     = ~sample;
+    assign sample    = resetting & ~zero;
+    assign halfn     = ~resetting;
     assign dacn      = ~(code & {8{powered}});
     assign bias_en   = powered;
     assign latch_clk = clk | ~awake | ~powered | ~reset_n;
+
+    // trims
+    // ZERO and both codes are static, so they pass to the plates through gates alone. The sign plate of the
+    // offset trim sits on VREF in reset and falls at the search, and the others rise there. GAIN[3] is
+    // inverted, so that code 0 keeps PG3 on PIN and C_IN at its 256 units.
+    assign trimn[4:0] = ~(trim_os[4:0] & {5{searching}});
+    assign trimn[5]   = ~(trim_os[5] & resetting);
+    assign gain       = {~trim_g[3], trim_g[2:0]};
 
 endmodule

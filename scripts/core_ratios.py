@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Capacitor ratio and carry figures of lux_fgcore from its schematic or extracted netlist."""
+"""Capacitor ratio, carries and trim plate sizes of lux_fgcore from its schematic or extracted netlist."""
 
 import argparse
 import os
@@ -11,14 +11,23 @@ ACTIVE = "fga"
 DUMMY = "fgd"
 GATES = (ACTIVE, DUMMY)
 BITS = 8
+GAIN_BITS = 4
+TRIM_BITS = 6
 INPUT = "pin"
 HALF = "ph"
 GROUND = "vss"
 DAC = tuple(f"pb{j}" for j in range(BITS))
-SWITCHED = (INPUT, HALF) + DAC
-PLATES = SWITCHED + (GROUND,)
+GAIN = tuple(f"pg{j}" for j in range(GAIN_BITS))
+TRIM = tuple(f"pt{j}" for j in range(TRIM_BITS))
+SWITCHED = (INPUT, HALF) + DAC + GAIN + TRIM
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CIN_UNITS = 2 ** BITS
+
+# C_IN at gain code 0 is PIN with PG3, which follows it while TRIM_G[3] is low
+INPUT_PLATES = (INPUT, GAIN[-1])
+
+# plates drawn on each gate; the offset trim's sit on the dummy alone
+PLATES = {ACTIVE: (INPUT, HALF) + DAC + GAIN + (GROUND,), DUMMY: TRIM}
 
 # cap_mim_m3_1 in the combined models
 # C = sw_cap_mim_ca * (w + dw)(l + dw) with w and l in um, from parameters_cap_nom, _high and _low at
@@ -227,16 +236,20 @@ def effective(caps, net):
 
 
 def core_figures(caps):
-    for net in PLATES:
-        if caps.get((ACTIVE, net), 0.0) <= 0:
-            raise NetlistError(f"no capacitance between {ACTIVE} and {net.upper()}")
+    for gate, nets in PLATES.items():
+        for net in nets:
+            if caps.get((gate, net), 0.0) <= 0:
+                raise NetlistError(f"no capacitance between {gate} and {net.upper()}")
+    for net in TRIM:
+        if effective(caps, net) >= 0:
+            raise NetlistError(f"{ACTIVE} couples more to {net.upper()} than {DUMMY} does")
 
     # one extracted unit
     # The mean of C_IN's 256 units with their wiring. One such unit on a DAC plate moves the
     # input's trip point by one LSB, so the excesses read in LSB.
-    c_in = effective(caps, INPUT)
+    c_in = sum(effective(caps, net) for net in INPUT_PLATES)
     if c_in <= 0:
-        raise NetlistError(f"{DUMMY} couples more to PIN than {ACTIVE} does")
+        raise NetlistError(f"{DUMMY} couples more to C_IN than {ACTIVE} does")
     unit = c_in / CIN_UNITS
 
     # The terminating unit never switches, so it takes no part in a carry's step: bit j's step is
@@ -255,6 +268,10 @@ def core_figures(caps):
         carries.append(bit_excess[j] - sum(bit_excess[:j]))
     worst = max(carries, key=abs)
 
+    # trim plates in units; an offset trim plate's size is its coupling to the dummy less the active gate's
+    gain_units = [effective(caps, net) / unit for net in GAIN]
+    trim_units = [-effective(caps, net) / unit for net in TRIM]
+
     return {
         "ratio_error_pct": 100 * (c_in / c_dac - 1),
         "carry_excess_units": carries,
@@ -266,16 +283,20 @@ def core_figures(caps):
         "bits_f": bits,
         "terminating_f": terminating,
         "half_f": effective(caps, HALF),
+        "gain_units": gain_units,
+        "trim_units": trim_units,
     }
 
 
 def model_couplings(caps):
     """The couplings that the real-number model takes, with the dummy's subtracted."""
     return {
-        "c_in": effective(caps, INPUT),
-        "c_in_gate": caps.get((ACTIVE, INPUT), 0.0),
+        "c_in": sum(effective(caps, net) for net in INPUT_PLATES),
+        "c_in_gate": sum(caps.get((ACTIVE, net), 0.0) for net in INPUT_PLATES),
         "c_half": effective(caps, HALF),
         "bits": [effective(caps, net) for net in DAC],
+        "gain": [effective(caps, net) for net in GAIN],
+        "trim": [effective(caps, net) for net in TRIM],
     }
 
 
@@ -308,6 +329,10 @@ def main(argv=None):
         print(f"carry_excess_units = {figure(carry)}")
     print(f"carry_worst_units = {figure(figures['carry_worst_units'])}")
     print(f"terminating_excess_units = {figure(figures['terminating_excess_units'])}")
+    for size in figures["gain_units"]:
+        print(f"gain_units = {figure(size)}")
+    for size in figures["trim_units"]:
+        print(f"trim_units = {figure(size)}")
     return 0
 
 

@@ -26,7 +26,7 @@ RAMP_FROM = -LSB
 RAMP_COUNT = (CODES + 1) * STEPS_PER_LSB + 1
 
 READOUT = re.compile(r"^@c\.xcore\.(\S+)\.c1\[capacitance\]\s*=\s*(\S+)$")
-PORTS = "0 0 0 0 0 0 0 0 0 0 vdd vr vdd vdd 0 0"
+PORTS = "0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vr vdd vdd 0 0"
 
 
 def readout_deck(header, netlist, names):
@@ -136,25 +136,34 @@ def core_parameters(netlist, cap, values):
     return lux_model.model_parameters(core, 0.49, 0.0, 0.0)
 
 
+def run_draws():
+    """The run's folder and MIM corner, the core's units with their draws, and the model's parameters on the
+    drawn core as this run's mismatch draws each unit and with each draw scaled to the kit's larger figure."""
+    header = lux_model.environment("SIGNOFF_HEADER")
+    netlist = lux_model.environment("SIGNOFF_NETLIST")
+    cap = lux_model.environment("SIGNOFF_CAP")
+    folder = lux_model.run_folder()
+
+    units = core_ratios.mim_instances(netlist)
+    names = [name for name, _, _ in units]
+    text = lux_model.run_ngspice(readout_deck(header, netlist, names), folder, "readout")
+    values = parse_readout(text, names)
+    unit_draws = draws(units, values, cap)
+    own = core_parameters(netlist, cap, values)
+    wide = core_parameters(netlist, cap, scaled_values(units, unit_draws, cap))
+    return folder, cap, units, unit_draws, own, wide
+
+
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
 
     try:
-        header = lux_model.environment("SIGNOFF_HEADER")
-        netlist = lux_model.environment("SIGNOFF_NETLIST")
-        cap = lux_model.environment("SIGNOFF_CAP")
-        folder = lux_model.run_folder()
-
-        units = core_ratios.mim_instances(netlist)
-        names = [name for name, _, _ in units]
-        text = lux_model.run_ngspice(readout_deck(header, netlist, names), folder, "readout")
-        values = parse_readout(text, names)
-        unit_draws = draws(units, values, cap)
+        folder, cap, units, unit_draws, own, wide = run_draws()
 
         step = LSB / STEPS_PER_LSB
-        points = ramp(core_parameters(netlist, cap, values), folder, "signoff_draw")
+        points = ramp(own, folder, "signoff_draw")
         worst, missing = dnl(points, step)
-        wide_points = ramp(core_parameters(netlist, cap, scaled_values(units, unit_draws, cap)), folder, "wide_draw")
+        wide_points = ramp(wide, folder, "wide_draw")
         wide_worst, wide_missing = dnl(wide_points, step)
 
         # the ramp of the run's own draw, for the datasheet's transfer curve

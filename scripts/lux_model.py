@@ -12,6 +12,12 @@ MODEL_SOURCES = ("model/lux_adc_model.sv", "rtl/lux_sar.sv", "model/model_tb.sv"
 VREF = 1.2
 LSB = VREF / 256
 BITS = 8
+GAIN_BITS = 4
+TRIM_BITS = 6
+
+# trim code ranges, two's complement
+OFFSET_CODES = range(-32, 32)
+GAIN_CODES = range(-8, 8)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 MODEL_LINE = re.compile(r"^vin_v = (\S+) code = (\d+)$")
@@ -149,6 +155,19 @@ def kit_cells(names, library_text):
     return "\n".join(line for name in sorted(found) for line in found[name]) + "\n"
 
 
+def deck_with_kit_cells(deck, header, netlist, params, folder):
+    """A bench deck composed for the run, with the kit cells that it names and the run's netlist lacks (the
+    host's flip-flops on D and EOC, which lux_sar doesn't use) taken from the kit's library."""
+    deck = Path(deck)
+    netlist_text = Path(netlist).read_text(encoding="utf-8")
+    cells = missing_kit_cells(deck.read_text(encoding="utf-8"), netlist_text)
+    kit_file = None
+    if cells:
+        kit_file = Path(folder) / "kit_cells.spice"
+        kit_file.write_text(kit_cells(cells, kit_cell_library().read_text(encoding="utf-8")), encoding="utf-8")
+    return compose_deck(deck, header, netlist, params, kit_file)
+
+
 def parse_figures(text):
     """Every 'name = number' line, as lists in order of print."""
     figures = {}
@@ -226,20 +245,26 @@ def droop_points(droop):
 def model_parameters(caps, attenuation, offset_v, droop):
     """Parameters of lux_adc_model from the core's couplings and the comparator's trip-point figures.
 
-    caps holds the effective couplings (active gate less dummy) in F: c_in, c_half and bits[8].
-    attenuation is the active gate's step over the input plate's, and the offset is input-referred.
-    droop is one input-referred rate in V/s, or the leakage run's two DroopPoints.
+    caps holds the effective couplings (active gate less dummy) in F: c_in (PIN with PG3, C_IN at gain code
+    zero), c_half, bits[8], gain[4] for PG0 to PG3 and trim[6] for PT0 to PT5, which sit on the dummy gate and
+    so count negative. attenuation is the active gate's step over the input plate's, and the offset is
+    input-referred. droop is one input-referred rate in V/s, or the leakage run's two DroopPoints.
     """
     if not 0.05 < attenuation < 1:
         raise RunError(f"attenuation {attenuation} is not between 0.05 and 1")
     if len(caps["bits"]) != BITS:
         raise RunError("the core must give eight bit capacitances")
-    values = [caps["c_in"], caps["c_half"]] + list(caps["bits"])
+    if len(caps.get("gain", [])) != GAIN_BITS or len(caps.get("trim", [])) != TRIM_BITS:
+        raise RunError(f"the core must give {GAIN_BITS} gain and {TRIM_BITS} offset trim capacitances")
+    input_plate = caps["c_in"] - caps["gain"][3]
+    values = [input_plate, caps["c_half"]] + list(caps["bits"]) + list(caps["gain"])
     if min(values) <= 0:
-        raise RunError("every capacitance of the model must be positive")
+        raise RunError("every capacitance of the model but the offset trim's must be positive")
+    if max(caps["trim"]) >= 0:
+        raise RunError("the offset trim plates must couple more to the dummy gate than to the active one")
     low, high = droop_points(droop)
     parameters = {
-        "C_IN": caps["c_in"],
+        "C_IN": input_plate,
         "C_HALF": caps["c_half"],
         "C_TOTAL": caps["c_in_gate"] / attenuation,
         "OFFSET": offset_v * attenuation,
@@ -251,6 +276,10 @@ def model_parameters(caps, attenuation, offset_v, droop):
     }
     for k, value in enumerate(caps["bits"]):
         parameters[f"C_BIT{k}"] = value
+    for k, value in enumerate(caps["gain"]):
+        parameters[f"C_GAIN{k}"] = value
+    for k, value in enumerate(caps["trim"]):
+        parameters[f"C_TRIM{k}"] = value
     return parameters
 
 
@@ -295,6 +324,45 @@ def model_ramp(binary, start, step, count):
     if len(points) != count:
         raise RunError(f"the model's ramp gave {len(points)} codes, not {count}")
     return points
+
+
+class ModelSession:
+    """The model converting on request: each convert() sets IN, ZERO and both trim codes and returns the code."""
+
+    def __init__(self, binary):
+        self.process = subprocess.Popen(["vvp", "-n", str(binary), "+requests"], stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+
+    def convert(self, vin, zero=False, offset_code=0, gain_code=0):
+        if offset_code not in OFFSET_CODES or gain_code not in GAIN_CODES:
+            raise RunError(f"trim codes {offset_code} and {gain_code} are out of range")
+        if not math.isfinite(vin):
+            raise RunError(f"the input {vin} is not finite")
+        self.process.stdin.write(f"{vin:.9f} {int(bool(zero))} {offset_code} {gain_code}\n")
+        self.process.stdin.flush()
+        line = self.process.stdout.readline().strip()
+        match = re.match(r"^code = (\d+)$", line)
+        if not match:
+            self.process.kill()
+            raise RunError(f"the model answered {line!r} to a conversion")
+        self.count += 1
+        return int(match.group(1))
+
+    def close(self):
+        output, _ = self.process.communicate()
+        if self.process.returncode != 0 or f"requests = {self.count}" not in output or "$finish" not in output:
+            raise RunError(f"the model's session ended badly: {output.strip()[-300:]}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
 
 
 # average power of single conversions

@@ -48,17 +48,8 @@ def main():
         params = {} if ".param part" in header_text.lower() else {"part": part}
 
         # transistor conversion, alongside the short block runs
-        # The host's flip-flops on D and EOC are kit cells that lux_sar doesn't use, so the run's netlist
-        # lacks them and they are taken from the kit's library.
-        deck = lux_model.ROOT / "benches/conversion.sp"
-        netlist_text = open(netlist, encoding="utf-8").read()
-        host_cells = lux_model.missing_kit_cells(deck.read_text(encoding="utf-8"), netlist_text)
-        kit_file = None
-        if host_cells:
-            kit_file = folder / "kit_cells.spice"
-            library = lux_model.kit_cell_library().read_text(encoding="utf-8")
-            kit_file.write_text(lux_model.kit_cells(host_cells, library), encoding="utf-8")
-        conversion = lux_model.compose_deck(deck, header, netlist, params, kit_file)
+        conversion = lux_model.deck_with_kit_cells(lux_model.ROOT / "benches/conversion.sp", header, netlist,
+                                                   params, folder)
         process, log = lux_model.start_ngspice(conversion, folder, "conversion")
         try:
             # trip point and attenuation

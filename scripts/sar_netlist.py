@@ -8,9 +8,10 @@ import sys
 from pathlib import Path
 
 SUBCKT = "lux_sar"
-PORTS = (["CLK", "RST_N", "EN", "START", "CMP", "RST_FG", "SAMPLE", "HALFN"]
-         + [f"DACN{k}" for k in range(8)] + ["BIAS_EN", "LATCH_CLK"]
-         + [f"D{k}" for k in range(8)] + ["EOC"])
+PORTS = (["CLK", "RST_N", "EN", "START", "ZERO"] + [f"TRIM_OS{k}" for k in range(6)]
+         + [f"TRIM_G{k}" for k in range(4)] + ["CMP", "RST_FG", "SAMPLE", "HALFN"]
+         + [f"DACN{k}" for k in range(8)] + [f"TRIMN{k}" for k in range(6)] + [f"GAIN{k}" for k in range(4)]
+         + ["BIAS_EN", "LATCH_CLK"] + [f"D{k}" for k in range(8)] + ["EOC"])
 SUPPLIES = ["VDD", "VSS"]
 POWER_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

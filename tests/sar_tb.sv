@@ -14,16 +14,21 @@ module sar_tb;
     logic       en = 1'b1;
     logic       start = 1'b1;
     logic       cmp = 1'b0;
+    logic       zero = 1'b0;
+    logic [5:0] trim_os = 6'd0;
+    logic [3:0] trim_g = 4'd0;
     logic       rst_fg, sample, halfn, bias_en, latch_clk, eoc;
     logic [7:0] dacn, d;
+    logic [5:0] trimn;
+    logic [3:0] gain;
 
     logic [7:0] input_code = 8'd0;
     logic [7:0] last_result = 8'd0;
     int         passed = 0;
     int         failed = 0;
 
-    lux_sar dut (.clk, .rst_n, .en, .start, .cmp, .rst_fg, .sample, .halfn, .dacn, .bias_en, .latch_clk, .d,
-                 .eoc);
+    lux_sar dut (.clk, .rst_n, .en, .start, .zero, .trim_os, .trim_g, .cmp, .rst_fg, .sample, .halfn, .dacn,
+                 .trimn, .gain, .bias_en, .latch_clk, .d, .eoc);
 
     always #HALF clk = ~clk;
 
@@ -43,39 +48,51 @@ module sar_tb;
     always @(posedge dut.gclk) gated_edges++;
 
     // front end
-    // While the latch runs, LATCH_CLK follows CLK, and otherwise it is held high.
+    // While the latch runs, LATCH_CLK follows CLK, and otherwise it is held high. In reset HALFN is low and
+    // SAMPLE too while ZERO is high. The offset trim plates take their levels from the reset: the sign plate
+    // is up in reset and the others in the search, each while its bit is set. GAIN follows TRIM_G at all
+    // times, with bit 3 inverted.
     typedef struct packed {
         logic       rst_fg;
         logic       sample;
+        logic       halfn;
         logic [7:0] dacn;
+        logic [5:0] trimn;
         logic       bias_en;
         logic       latch_running;
     } front_t;
 
-    function automatic front_t running(logic want_rst_fg, logic want_sample, logic [7:0] want_dacn);
-        return '{want_rst_fg, want_sample, want_dacn, 1'b1, 1'b1};
+    function automatic logic [5:0] trim_levels(logic resetting);
+        return {~(trim_os[5] & resetting), ~(trim_os[4:0] & {5{~resetting}})};
+    endfunction
+
+    function automatic front_t running(logic want_rst_fg, logic resetting, logic [7:0] want_dacn);
+        return '{want_rst_fg, resetting & ~zero, ~resetting, want_dacn, trim_levels(resetting), 1'b1, 1'b1};
     endfunction
 
     function automatic front_t asleep();
-        return '{1'b1, 1'b0, 8'hff, 1'b0, 1'b0};
+        return '{1'b1, 1'b0, 1'b1, 8'hff, 6'h3f, 1'b0, 1'b0};
     endfunction
 
     // In reset the front end follows EN, and the latch is held in its reset.
     function automatic front_t in_reset();
-        return '{1'b1, en, 8'hff, en, 1'b0};
+        return '{1'b1, en & ~zero, ~en, 8'hff, {~(trim_os[5] & en), 5'h1f}, en, 1'b0};
     endfunction
 
     task automatic check(string where, front_t want, logic [7:0] want_d, logic want_eoc);
-        logic want_latch_clk;
+        logic       want_latch_clk;
+        logic [3:0] want_gain;
         want_latch_clk = want.latch_running ? clk : 1'b1;
-        if ((^{rst_fg, sample, halfn, dacn, bias_en, latch_clk, d, eoc}) === 1'bx || rst_fg !== want.rst_fg
-            || sample !== want.sample || halfn === want.sample || dacn !== want.dacn
-            || bias_en !== want.bias_en || latch_clk !== want_latch_clk || d !== want_d || eoc !== want_eoc) begin
+        want_gain = {~trim_g[3], trim_g[2:0]};
+        if ((^{rst_fg, sample, halfn, dacn, trimn, gain, bias_en, latch_clk, d, eoc}) === 1'bx
+            || rst_fg !== want.rst_fg || sample !== want.sample || halfn !== want.halfn || dacn !== want.dacn
+            || trimn !== want.trimn || gain !== want_gain || bias_en !== want.bias_en
+            || latch_clk !== want_latch_clk || d !== want_d || eoc !== want_eoc) begin
             failed++;
-            $display("FAIL %s at %0d us: rst_fg=%b sample=%b halfn=%b dacn=%h bias_en=%b latch_clk=%b d=%h eoc=%b, want %b %b %b %h %b %b %h %b",
-                     where, $time / 1000, rst_fg, sample, halfn, dacn, bias_en, latch_clk, d, eoc,
-                     want.rst_fg, want.sample, ~want.sample, want.dacn, want.bias_en, want_latch_clk, want_d,
-                     want_eoc);
+            $display("FAIL %s at %0d us: rst_fg=%b sample=%b halfn=%b dacn=%h trimn=%b gain=%b bias_en=%b latch_clk=%b d=%h eoc=%b, want %b %b %b %h %b %b %b %b %h %b",
+                     where, $time / 1000, rst_fg, sample, halfn, dacn, trimn, gain, bias_en, latch_clk, d, eoc,
+                     want.rst_fg, want.sample, want.halfn, want.dacn, want.trimn, want_gain, want.bias_en,
+                     want_latch_clk, want_d, want_eoc);
         end else
             passed++;
     endtask
@@ -197,6 +214,10 @@ module sar_tb;
 
     logic [7:0] codes[8] = '{8'd0, 8'd255, 8'd1, 8'd128, 8'd127, 8'd85, 8'd170, 8'd79};
 
+    // ZERO, TRIM_OS and TRIM_G: both ends of each code, and alternate bits
+    logic [10:0] trim_settings[4] = '{{1'b1, 6'b100000, 4'b1000}, {1'b0, 6'b011111, 4'b0111},
+                                     {1'b1, 6'b101010, 4'b0101}, {1'b0, 6'b010101, 4'b1010}};
+
     initial begin
         rst_n = 1'bx;
         #1_000 rst_n = 1'b0;
@@ -282,6 +303,30 @@ module sar_tb;
         sleep(2);
         request("START");
         convert(8'd201, 1'b0);
+        sleep(1);
+
+        // ZERO and the trim codes, set between conversions and held through a search cut by EN, the
+        // conversion after EN's return, and a reset
+        foreach (trim_settings[i]) begin
+            {zero, trim_os, trim_g} = trim_settings[i];
+            #PROBE check("trims set, asleep", asleep(), last_result, 1'b0);
+            request("START", 1'b1);
+            convert(8'd150 + 8'(i), 1'b1, 4 + i);
+            sleep(2);
+            request("EN", 1'b1);
+            start = 1'b0;
+            convert(8'd20 + 8'(i), 1'b0);
+            sleep(1);
+        end
+        {zero, trim_os, trim_g} = {1'b1, 6'b110001, 4'b1001};
+        @(negedge clk);
+        #PROBE assert_reset("reset with the trims set");
+        @(negedge clk);
+        #PROBE;
+        release_reset();
+        sleep(1);
+        request("START");
+        convert(8'd90, 1'b0);
         sleep(1);
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -40,22 +40,41 @@ def caps(text):
 def test_ports_in_order(text):
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == gen_fgcore.PORTS
-    assert gen_fgcore.PORTS[:3] == ["PIN", "PH", "PB0"]
+    assert " ".join(gen_fgcore.PORTS) == (
+        "PIN PH PB0 PB1 PB2 PB3 PB4 PB5 PB6 PB7 PG0 PG1 PG2 PG3 PT0 PT1 PT2 PT3 PT4 PT5 RST VR DA DD TAIL VSS")
 
 
 def test_binary_dac_and_input(caps):
-    assert caps[("fga", "PIN")] == [(3.0, 3.0)] * 256
+    assert caps[("fga", "PIN")] == [(3.0, 3.0)] * 248
     for bit in range(8):
         assert caps[("fga", f"PB{bit}")] == [(3.0, 3.0)] * (2 ** bit)
     assert caps[("fga", "VSS")] == [(3.0, 3.0)]
     assert caps[("fga", "PH")] == [(2.08, 2.075)]
 
 
+def test_gain_plates(caps):
+    # C_IN at gain code 0 is PIN with PG3, 256 units
+    assert caps[("fga", "PG3")] == [(3.0, 3.0)] * 8
+    assert len(caps[("fga", "PIN")] + caps[("fga", "PG3")]) == 256
+    for bit in range(3):
+        assert caps[("fga", f"PG{bit}")] == [(3.0, 3.0)] * (2 ** bit)
+    assert not any(gate == "fgd" and plate.startswith("PG") for gate, plate in caps)
+
+
+def test_offset_trim_plates(caps):
+    assert caps[("fgd", "PT0")] == [(2.08, 2.075)]
+    for bit in range(1, 6):
+        assert caps[("fgd", f"PT{bit}")] == [(3.0, 3.0)] * (2 ** (bit - 1))
+    assert not any(gate == "fga" and plate.startswith("PT") for gate, plate in caps)
+
+
 def test_dummy_matches_active(caps):
     active = sum(mim_ff(size) for (gate, _), sizes in caps.items() if gate == "fga" for size in sizes)
-    dummy = sum(mim_ff(size) for size in caps[("fgd", "VSS")])
-    assert len(caps[("fgd", "VSS")]) == 513
+    dummy = sum(mim_ff(size) for (gate, _), sizes in caps.items() if gate == "fgd" for size in sizes)
+    assert len(caps[("fgd", "VSS")]) == 488
     assert dummy == pytest.approx(active, rel=1e-12)
+    assert sorted(size for (gate, _), sizes in caps.items() if gate == "fga" for size in sizes) == sorted(
+        size for (gate, _), sizes in caps.items() if gate == "fgd" for size in sizes)
 
 
 def test_half_unit_is_half(caps):
@@ -74,7 +93,7 @@ def test_devices_have_junctions_and_no_multiplier(text):
             for key in ("ad=", "as=", "pd=", "ps="):
                 assert key in line
     assert len(names) == len(set(names))
-    assert len(names) == 8 + 2 + 2 * 513
+    assert len(names) == 8 + 2 + 2 * 520
 
 
 def test_pair_and_switch_sizes(text):

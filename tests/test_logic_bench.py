@@ -108,21 +108,22 @@ def test_clean_rtl_from_the_command_line(tmp_path):
 
 def test_lsb_held_low(tmp_path):
     # Every odd code of the sweep fails at its three inputs (128 x 3), and so do the later odd codes: 37
-    # after the reset, and 143, 3, 255, 99, 117, 181, 129 and 201 in the power-down cases.
+    # after the reset, 143, 3, 255, 99, 117, 181, 129 and 201 in the power-down cases, and ten of the
+    # trimmed conversions (101, 105, 237, 223, 231, 229, 151, 15, 109 and 255).
     run = run_altered(tmp_path, LOGIC, "d <= {code[7:1], ~cmp};", "d <= {code[7:1], 1'b0};")
-    assert run.value == 384 + 1 + 8
+    assert run.value == 384 + 1 + 8 + 10
     assert "FAIL at 4150 us: D is 0 for code 1 at -(1/2 - 1/64) LSB, want 1" in run.others
 
 
 def test_eoc_one_period_early(tmp_path):
-    # Each whole conversion fails on both edges of its EOC pulse: 770 up to the power-down cases and 18 in
-    # them. The four trains that START ends are the exception, because the bench ends each train ten
-    # periods after the EOC that it saw, so their last conversion fails on its early rise alone. Every
-    # request also reads one period short.
+    # Each whole conversion fails on both edges of its EOC pulse: 770 up to the power-down cases, 18 in
+    # them and 21 in the trimmed train. The five trains that START ends are the exception, because the bench
+    # ends each train ten periods after the EOC that it saw, so their last conversion fails on its early
+    # rise alone. Every request also reads one period short.
     run = run_altered(tmp_path, LOGIC, "eoc         <= (period == 4'd9);", "eoc         <= (period == 4'd8);")
     failures = failure_lines(run)
     assert run.value == len(failures)
-    assert len([line for line in failures if " EOC is " in line]) == 2 * (770 + 18) - 4
+    assert len([line for line in failures if " EOC is " in line]) == 2 * (770 + 18 + 21) - 5
     assert failures[:2] == ["FAIL at 1050 us: EOC is 1 on rising edge 11 after the release, want 0",
                             "FAIL at 1150 us: EOC is 0 on rising edge 12 after the release, want 1"]
     assert run.reported == {"start_to_eoc_periods": 10, "en_to_eoc_periods": 10}
@@ -191,3 +192,72 @@ def test_awake_not_reset(tmp_path):
     run = run_altered(tmp_path, RESET, reset_branch, without_awake)
     assert run.value > 0
     assert run.others[:2] == ["unknown bias_en at 500000 ns: x", "unknown latch_clk at 500000 ns: x"]
+
+
+# trims and ZERO
+def test_zero_ignored(tmp_path):
+    # The input plate samples IN under ZERO, so the three ZERO cases convert their inputs.
+    run = run_altered(tmp_path, LOGIC, "assign sample    = resetting & ~zero;", "assign sample    = resetting;")
+    failures = failure_lines(run)
+    assert run.value == len(failures) > 0
+    assert failures[0] == ("FAIL at 817675 us: RST_FG is 1, SAMPLE 1 and HALFN 0 in period 0 high of 200.00 LSB "
+                           "with ZERO 1, TRIM_OS 0 and TRIM_G 0, want 1, 0 and 0")
+    assert "FAIL at 818650 us: D is 200 for 200.00 LSB with ZERO 1, TRIM_OS 0 and TRIM_G 0, want 0" in failures
+
+
+def test_half_unit_following_sample(tmp_path):
+    # HALFN must keep its sequence under ZERO, or the half unit stays on VSS and the reset has no half LSB.
+    run = run_altered(tmp_path, LOGIC, "assign halfn     = ~resetting;", "assign halfn     = ~sample;")
+    failures = failure_lines(run)
+    assert run.value == len(failures) > 0
+    assert failures[0] == ("FAIL at 817675 us: RST_FG is 1, SAMPLE 0 and HALFN 1 in period 0 high of 200.00 LSB "
+                           "with ZERO 1, TRIM_OS 0 and TRIM_G 0, want 1, 0 and 0")
+
+
+def test_offset_sign_plate_up_in_the_search(tmp_path):
+    # The sign plate rises at the search like the others, so TRIM_OS -32 reads +16 LSB.
+    run = run_altered(tmp_path, LOGIC, "assign trimn[5]   = ~(trim_os[5] & resetting);",
+                      "assign trimn[5]   = ~(trim_os[5] & searching);")
+    failures = failure_lines(run)
+    assert run.value == len(failures) > 0
+    assert failures[0] == ("FAIL at 804675 us: TRIMN is 111111 in period 0 high of 100.25 LSB with ZERO 0, "
+                           "TRIM_OS -32 and TRIM_G 0, want 011111")
+    assert "FAIL at 805650 us: D is 116 for 100.25 LSB with ZERO 0, TRIM_OS -32 and TRIM_G 0, want 84" in failures
+
+
+def test_offset_sign_plate_up_in_power_down(tmp_path):
+    # Without the power term the sign plate sits on VREF whenever its bit is set and the sequencer is in
+    # reset, which includes power-down.
+    run = run_altered(tmp_path, LOGIC, "assign trimn[5]   = ~(trim_os[5] & resetting);",
+                      "assign trimn[5]   = ~(trim_os[5] & reset_phase);")
+    failures = failure_lines(run)
+    assert run.value == len(failures) > 0
+    assert failures[0] == "FAIL at 823650 us: TRIMN is 1f as the trimmed train's last EOC rises, want 3f"
+
+
+def test_offset_plates_kept_up_as_en_falls(tmp_path):
+    # Without the power term the plates stay up after EN falls in a search until the next clock edge.
+    run = run_altered(tmp_path, LOGIC, "assign trimn[4:0] = ~(trim_os[4:0] & {5{searching}});",
+                      "assign trimn[4:0] = ~(trim_os[4:0] & {5{~reset_phase}});")
+    assert failure_lines(run) == ["FAIL at 824625 us: TRIMN is 34 just after EN fell in period 5 of a trimmed "
+                                  "search, want 3f"]
+
+
+def test_gain_bit_3_not_inverted(tmp_path):
+    # PG3 then sits on VSS at code 0, so C_IN loses 8 units and every code from the sweep on reads low.
+    run = run_altered(tmp_path, LOGIC, "assign gain       = {~trim_g[3], trim_g[2:0]};",
+                      "assign gain       = trim_g;")
+    failures = failure_lines(run)
+    assert run.value == len(failures) > 0
+    assert failures[0] == "FAIL at 4150 us: D is 0 for code 1 at -(1/2 - 1/64) LSB, want 1"
+    assert any(line.startswith("FAIL") and "GAIN is 0000 for TRIM_G 0000" in line for line in failures)
+
+
+def test_reset_test_sees_an_unknown_trim_output(tmp_path):
+    # TRIM_G's bit 3 taken through an unreset flip-flop leaves GAIN3 unknown until the first edge.
+    run = run_altered(tmp_path, RESET, "assign gain       = {~trim_g[3], trim_g[2:0]};",
+                      "logic gain_held;\n    always_ff @(posedge clk) gain_held <= ~trim_g[3];\n"
+                      "    assign gain       = {gain_held, trim_g[2:0]};")
+    assert run.value > 0
+    assert run.others[0] == "unknown gain at 50000 ns: x011"
+

@@ -17,6 +17,8 @@ IDEAL = {
     "c_in_gate": 256 * IDEAL_UNIT,
     "c_half": IDEAL_UNIT / 2,
     "bits": [IDEAL_UNIT * 2 ** k for k in range(8)],
+    "gain": [IDEAL_UNIT, 2 * IDEAL_UNIT, 4 * IDEAL_UNIT, 8 * IDEAL_UNIT],
+    "trim": [-IDEAL_UNIT * 2 ** k / 2 for k in range(6)],
 }
 
 
@@ -371,7 +373,8 @@ def reference_code(vin, parameters, half_period=50e-6):
     """The search with the droop stepped as the model steps it, one half period at a time from the sampling
     instant, each step at the rate of the gate level that it began with."""
     total = parameters["C_TOTAL"]
-    sampled = parameters["C_IN"] * vin + parameters["C_HALF"] * lux_model.VREF
+    # with both trim codes at zero, PG3 follows the input plate
+    sampled = (parameters["C_IN"] + parameters["C_GAIN3"]) * vin + parameters["C_HALF"] * lux_model.VREF
 
     def rate(gate):
         slope = (parameters["DROOP_HIGH"] - parameters["DROOP_LOW"]) / (parameters["GATE_HIGH"]
@@ -458,3 +461,51 @@ def test_single_bench_that_cannot_be_read_fails(text):
 def test_single_bench_figure_without_unit_fails():
     with pytest.raises(RunError, match="names no unit"):
         lux_model.single_bench({"energy": 1.7, "poff_nw": 4.2}, "energy", "poff_nw")
+
+
+# trims
+def test_trim_couplings_are_passed_and_checked():
+    parameters = lux_model.model_parameters(IDEAL, 0.5, 0.0, 0.0)
+    assert parameters["C_IN"] == pytest.approx(248 * IDEAL_UNIT)
+    assert parameters["C_GAIN3"] == pytest.approx(8 * IDEAL_UNIT)
+    assert parameters["C_TRIM5"] == pytest.approx(-16 * IDEAL_UNIT)
+    with pytest.raises(RunError, match="gain and"):
+        lux_model.model_parameters(dict(IDEAL, trim=IDEAL["trim"][:5]), 0.5, 0.0, 0.0)
+    with pytest.raises(RunError, match="gain and"):
+        lux_model.model_parameters({key: value for key, value in IDEAL.items() if key != "gain"}, 0.5, 0.0, 0.0)
+    with pytest.raises(RunError, match="dummy gate"):
+        lux_model.model_parameters(dict(IDEAL, trim=[IDEAL_UNIT / 2] + IDEAL["trim"][1:]), 0.5, 0.0, 0.0)
+    with pytest.raises(RunError, match="positive"):
+        lux_model.model_parameters(dict(IDEAL, gain=[-IDEAL_UNIT] + IDEAL["gain"][1:]), 0.5, 0.0, 0.0)
+
+
+def test_session_converts_with_both_trims(tmp_path):
+    binary = lux_model.compile_model(lux_model.model_parameters(IDEAL, 0.49, 0.0, 0.0), tmp_path)
+    with lux_model.ModelSession(binary) as model:
+        # the half unit puts the internal zero half an LSB below the first transition
+        assert model.convert(0.0, True, 0, 0) == 0
+        assert model.convert(0.0, True, 2, 0) == 1
+        assert model.convert(0.0, True, -32, 0) == 0
+        assert model.convert(0.0, True, 31, 0) == 16
+        assert model.convert(0.600, False, 0, 0) == 128
+        assert model.convert(0.600, False, 0, 7) == 132
+        assert model.convert(0.600, False, 0, -8) == 124
+        # ZERO keeps the input off the gate
+        assert model.convert(0.600, True, 0, 0) == 0
+    assert model.count == 8
+
+
+def test_session_refuses_codes_out_of_range(tmp_path):
+    binary = lux_model.compile_model(lux_model.model_parameters(IDEAL, 0.49, 0.0, 0.0), tmp_path)
+    with pytest.raises(RunError, match="out of range"):
+        with lux_model.ModelSession(binary) as model:
+            model.convert(0.1, False, 32, 0)
+    with pytest.raises(RunError, match="out of range"):
+        with lux_model.ModelSession(binary) as model:
+            model.convert(0.1, False, 0, -9)
+
+
+def test_session_without_a_model_fails(tmp_path):
+    with pytest.raises(RunError, match="answered"):
+        with lux_model.ModelSession(tmp_path / "missing.vvp") as model:
+            model.convert(0.1)

@@ -60,7 +60,7 @@ def test_inputs_in_the_module_order():
 def test_each_output_kept_or_inverted_to_suit_its_pin():
     _, outputs = cosim_vectors()
     module = module_bits("output")
-    assert len(outputs) == len(module) == 22
+    assert len(outputs) == len(module) == 32
     for node, bit in zip(outputs, module):
         name, inverted, index = re.fullmatch(r"(\w+?)(_n)?(\d*)", bit).groups()
         assert node.lstrip("~").removesuffix("_d") == name + index
@@ -68,8 +68,26 @@ def test_each_output_kept_or_inverted_to_suit_its_pin():
         assert node.startswith("~") != bool(inverted)
 
 
+def test_inverted_outputs_are_those_high_in_reset_with_en_low():
+    # with the trim inputs at zero, and GAIN3 high for TRIM_G3 low
+    inverted = {bit for bit in module_bits("output") if re.fullmatch(r"\w+?_n\d*", bit)}
+    assert inverted == ({"rst_fg_n", "halfn_n", "gain3_n", "latch_clk_n"} | {f"dacn_n{k}" for k in range(8)}
+                        | {f"trimn_n{k}" for k in range(6)})
+
+
+def test_every_input_pin_has_a_kit_buffer_and_a_load():
+    ports = subckt_ports(WRAPPER, "lux_sar_cosim")
+    lines = joined_lines(WRAPPER)
+    for pin in ports[:ports.index("CMP") + 1]:
+        buffers = [line for line in lines if line.lower().startswith("x") and line.split()[1] == pin
+                   and "buf_1" in line.split()[-1]]
+        loads = [line for line in lines if line.lower().startswith("c") and line.split()[1:3] == [pin, "VSS"]]
+        assert len(buffers) == 1 and len(loads) == 1, pin
+
+
 def test_every_output_pin_has_a_kit_inverter():
-    pins = subckt_ports(WRAPPER, "lux_sar_cosim")[5:-2]
+    ports = subckt_ports(WRAPPER, "lux_sar_cosim")
+    pins = ports[ports.index("CMP") + 1:-2]
     lines = joined_lines(WRAPPER)
     for pin in pins:
         drivers = [line for line in lines if line.lower().startswith("x")

@@ -5,12 +5,13 @@ XPA DA FGA TAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=2
 .ends lux_pair
 
 .SUBCKT LUX_FGCORE PIN PH PB0 PB1 PB2 PB3 PB4 PB5 PB6 PB7
-+ RST VR DA DD TAIL VSS
++ PG0 PG1 PG2 PG3 PT0 PT1 PT2 PT3 PT4 PT5 RST VR DA DD TAIL VSS
 XPA DA FGA TAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=2
 XRA FGA RST VR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5
 X.array/cin FGA PIN sky130_fd_pr__cap_mim_m3_1
 + W = 3 L = 3
-+ M = 256
++ M = 248
+X.array/g3 FGA PG3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8
 X.array/b7 FGA PB7 SKY130_FD_PR__CAP_MIM_M3_1 w=3 l=3 m=128
 X.array/b6 FGA PB6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=64
 X.array/b5 FGA PB5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=32
@@ -22,9 +23,18 @@ X.array/b1 FGA PB1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
 X.array/b0 FGA PB0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 X.array/term FGA VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
 X.half FGA PH sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.075
+X.array/g2 FGA PG2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=4
+X.array/g1 FGA PG1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
+X.array/g0 FGA PG0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XPD DD FGD TAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=2
 XRD FGD RST VR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5
-X.dummy/all FGD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=513
+X.dummy/all FGD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=488
+X.dummy/t5 FGD PT5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=16
+X.dummy/t4 FGD PT4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8
+X.dummy/t3 FGD PT3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=4
+X.dummy/t2 FGD PT2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
+X.dummy/t1 FGD PT1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+X.dummy/t0 FGD PT0 sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.075
 
 * 0.2 unit on PB7, split over two pieces of the gate
 C.wire/0 FGA PB7 2.969f

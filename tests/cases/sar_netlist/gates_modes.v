@@ -1,6 +1,7 @@
-/* three-cell gate netlist in the form that write_verilog gives, with the mode ports */
+/* three-cell gate netlist in the form that write_verilog gives, with the mode and trim ports */
 
-module lux_sar(clk, rst_n, en, start, cmp, rst_fg, sample, halfn, dacn, bias_en, latch_clk, d, eoc);
+module lux_sar(clk, rst_n, en, start, zero, trim_os, trim_g, cmp, rst_fg, sample, halfn, dacn, trimn, gain,
+  bias_en, latch_clk, d, eoc);
   input clk;
   wire clk;
   input rst_n;
@@ -9,6 +10,12 @@ module lux_sar(clk, rst_n, en, start, cmp, rst_fg, sample, halfn, dacn, bias_en,
   wire en;
   input start;
   wire start;
+  input zero;
+  wire zero;
+  input [5:0] trim_os;
+  wire [5:0] trim_os;
+  input [3:0] trim_g;
+  wire [3:0] trim_g;
   input cmp;
   wire cmp;
   output rst_fg;
@@ -19,6 +26,10 @@ module lux_sar(clk, rst_n, en, start, cmp, rst_fg, sample, halfn, dacn, bias_en,
   wire halfn;
   output [7:0] dacn;
   wire [7:0] dacn;
+  output [5:0] trimn;
+  wire [5:0] trimn;
+  output [3:0] gain;
+  wire [3:0] gain;
   output bias_en;
   wire bias_en;
   output latch_clk;
