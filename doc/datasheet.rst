@@ -35,7 +35,7 @@ both codes as the procedure finds them.
      - ±0.50
      - ±0.50
      - The half unit centres each code on its ideal input. The model's ramp on the extracted core at tt
-       (``make ramp``) gives -0.61 to +0.48 LSB over the span, which includes the gain and DNL below.
+       (``make ramp``) gives -0.59 to +0.48 LSB over the span, which includes the gain and DNL below.
    * - Offset, three sigma
      - ±1.27
      - ±1.02
@@ -116,9 +116,10 @@ margin of about 2 LSB. The specification's typical row holds the transistors wit
 error is -0.47 to +0.33 LSB, and over 10 mismatch samples the error stays within -1.07 and +0.93 LSB. The
 offset trim takes the offset term out, and the worst-case sum at tt is then -0.87 to +1.26 LSB.
 
-The first 30 of the 100 samples give a sigma of 1.59 mV, the same as the 30 samples of ``make check``
-(1.586 mV). Before the power-down devices were added the sign-off's 30 samples gave 1.65 mV, most likely
-because the added devices shift the order of the mismatch draws.
+The first 30 of the 100 samples give a sigma of 1.59 mV, where the 30 samples of ``make check`` now give
+1.64 mV. The sign-off's samples moved from 1.65 to 1.59 mV when the power-down devices were added and to
+1.64 mV when the trim's devices were, most likely because the added devices shift the order of the mismatch
+draws. The 100 samples were run before the trim.
 
 Ports
 -----
@@ -245,10 +246,10 @@ shut as well and the latch held, so a host that holds EN low through RST_N draws
      - Timing
      - Source
    * - START
-     - sampled at a rising edge of CLK; it must not change from 0.27 to 0.87 ns after the edge at the pins (a
-       setup of -0.27 ns and a hold of 0.87 ns, the widest of the flow's three corners). A change before that
+     - sampled at a rising edge of CLK; it must not change from 0.27 to 0.83 ns after the edge at the pins (a
+       setup of -0.27 ns and a hold of 0.83 ns, the widest of the flow's three corners). A change before that
        window is taken at that edge and one after it at the next, so a host flip-flop on CLK with a
-       clock-to-output delay over 0.87 ns may drive it.
+       clock-to-output delay over 0.83 ns may drive it.
      - flow bench, routed lux_sar
    * - RST_N low
      - resets the logic at once, and powers the front end down if EN is low
@@ -281,28 +282,28 @@ benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host
      - ss_cold
      - ff_hot
    * - VDD, logic
-     - 2.99
-     - 1.99
-     - 19.97
+     - 3.01
+     - 2.01
+     - 20.06
    * - VDD, analog blocks
-     - 0.91
-     - 0.83
-     - 1.21
+     - 0.94
+     - 0.86
+     - 1.26
    * - VREF
-     - 0.012
-     - 0.011
-     - 0.018
+     - 0.021
+     - 0.019
+     - 0.030
    * - IBIAS
      - 0.008
      - 0.006
      - 0.030
    * - Total
-     - 3.55
-     - 2.50
-     - 20.83
+     - 3.60
+     - 2.54
+     - 20.96
    * - Running current, for comparison
      - 933
-     - 913
+     - 914
      - 967
 
 The powerdown bench wakes the converter by EN with START high, stops CLK at the instant EN falls in the
@@ -312,14 +313,14 @@ search, then with RST_N low (powerdown bench of ``make check``, schematic front 
 with the extracted core). The analog blocks' highest figure is the first state's, where they still settle
 from the search, and the logic's and the total's are the third state's. BIAS_EN falls 1.4 ns after EN at tt,
 2.5 ns at ss_cold and 1.1 ns at ff_hot, with no clock edge. The kit's flip-flops set the floor at ff_hot,
-where they leak up to 20.0 nA. The project's rows hold the total to 5 nA at tt and ss_cold and to a tenth of
+where they leak up to 20.1 nA. The project's rows hold the total to 5 nA at tt and ss_cold and to a tenth of
 the running current at ff_hot.
 
 A single conversion of 0.290 V from idle and back takes 1.53 nJ at tt, 1.34 nJ at ss_cold and 1.76 nJ at
 ff_hot, from START's rise to the return to power-down, and gives code 62 at each corner (single bench of
 ``make check`` at the three corners, schematic front end and logic on transistors with the extracted core).
-The same runs read the idle power over one clock period before the wake, 9.3 nW at tt, 6.2 nW at ss_cold and
-44.4 nW at ff_hot. At 10 S/s the average power is then 24.5 nW at tt, against a goal of 30 nW.
+The same runs read the idle power over one clock period before the wake, 10.0 nW at tt, 6.7 nW at ss_cold and
+45.7 nW at ff_hot. At 10 S/s the average power is then 25.1 nW at tt, against a goal of 30 nW.
 
 .. image:: average_power.png
 
@@ -327,7 +328,7 @@ The curve is P = P_off + E f at tt from those two figures (doc/single_tt.txt, dr
 scripts/datasheet_plots.py). It counts the power-down power within each conversion's window twice, which adds
 0.1 nW at 10 S/s. Up to 909 S/s the conversions are requested singly, a limit set by the 11 periods from a
 request to EOC that the logic bench counts around the model, and with START held high the converter
-draws 1.64 uW at 1 kS/s.
+draws 1.65 uW at 1 kS/s.
 
 The first conversion after a power-down of 205 us converts 0.910 V to code 194 at every corner, -0.13 LSB
 (wake bench of ``make check``, schematic front end and extracted core, logic co-simulated). EOC comes 12
@@ -419,7 +420,7 @@ is the stack's own voltage at 10 uA there.
      - within 1
      - within 1
 
-The figures come from ``signoff sim signoff/lux_adc.toml trim`` at the three corners (run build/runs/i12_trim5).
+The figures come from the trim bench of ``make check`` at the three corners, in a fresh-clone CI run.
 At 85 C the stack's voltage at 10 uA falls to 9 mV, so there the reference reads close to the zero.
 
 Over 10 fixed-seed mismatch samples at tt (``make trim_samples``, run build/trim/samples), each sample's
@@ -429,8 +430,10 @@ it, and the reference read -0.13 to +0.37 LSB after the trim against -0.63 to +0
 model the zero moved from -0.54 to +0.57 LSB before the trim to +0.06 to +0.46 LSB after it.
 
 The steps of both codes hold over their whole ranges in every one of 30 mismatch samples of the model on the
-extracted core. Without mismatch an offset step is 0.4965 to 0.5013 LSB and a gain step 0.379 to 0.417 %
-(``signoff sim signoff/lux_adc.toml trim_steps``, run build/runs/i12_trim_steps_b). The gain step is
+extracted core (trim_steps bench of ``make check``). An offset step is 0.485 to 0.515 LSB and a gain step
+0.378 to 0.421 %, and with each unit's draw scaled to the kit's larger MIM figure 0.410 to 0.601 LSB and 0.367
+to 0.442 %. Without mismatch an offset step is 0.4965 to 0.5013 LSB and a gain step 0.379 to 0.417 %
+(``signoff sim signoff/lux_adc.toml trim_steps --samples 0``, run build/runs/i12_trim_steps_b). The gain step is
 0.39 % of the present C_IN, so it falls from 0.40 % at code -8 to 0.38 % at +7, and the step into code 0
 is the largest because the three smaller gain plates come out 0.7 % small in the extraction.
 
@@ -453,7 +456,7 @@ transistors, the logic co-simulated, and with the model, both in the same run, a
 .. image:: transfer.png
 
 The transfer curve is the model's ramp at tt on the extracted core without mismatch (``make ramp``), with the
-transistors' eight codes from the conversion bench. Its error stays within -0.61 and +0.48 LSB over the span,
+transistors' eight codes from the conversion bench. Its error stays within -0.59 and +0.48 LSB over the span,
 except at the two ends, where the code clamps.
 
 .. image:: error_corners.png
@@ -472,20 +475,20 @@ worst DNL lies between -0.094 and -0.016 LSB, and no code is missing (``make che
 
 The kit also holds a larger MIM mismatch figure, 2.8 % um in the ngspice model of its reference library,
 against the 0.47 % um that the sign-off simulates. With each unit's draw scaled to that figure, the worst
-DNL of the 30 samples lies between -0.454 and +0.218 LSB, still within 0.5 LSB, and no code is missing. The
+DNL of the 30 samples lies between -0.454 and +0.217 LSB, still within 0.5 LSB, and no code is missing. The
 same run checks the sign-off's draw itself. The spread of the 1218 unit draws of a sample was 0.141 to
 0.155 %, with a mean of 0.1487 % over the 30 samples, against 0.47 % um over 3.15 um, or 0.1492 %. Each unit
 of the extracted core therefore gets its own draw.
 
 .. image:: offset_histogram.png
 
-The input-referred offset of the 30 samples at tt (offset bench of ``make check``) has a sigma of 1.59 mV,
+The input-referred offset of the 30 samples at tt (offset bench of ``make check``) has a sigma of 1.64 mV,
 against the specification's 3 mV.
 
 Power
 -----
 
-The converter draws 1.64 uW at tt, 1.8 V and 27 C at 1 kS/s, reference charge included (power bench of
+The converter draws 1.65 uW at tt, 1.8 V and 27 C at 1 kS/s, reference charge included (power bench of
 ``make check``, which runs the conversion bench's four parts with the logic on transistors, against 6 uW). The preamplifier's 0.5 uA tail takes about half of it.
 
 .. image:: power_breakdown.png

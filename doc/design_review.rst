@@ -243,7 +243,8 @@ cases below did.
      - Offset over 100 fixed-seed samples at tt (``make offset_samples``): 1.98 mV, with a 95 % upper bound
        of 2.30 mV. The random gain term is 0.10 LSB at three sigma with the simulated MIM figure and 0.64 LSB
        with the kit's larger one. The worst-case sum at tt is then 2.14 LSB, or 2.35 LSB at the bound,
-       which the datasheet states. It is listed as open until the one-point trim takes out the offset.
+       which the datasheet states. It stays listed as open, since the specification's typical row is on
+       the untrimmed error. With the offset trimmed the sum is -0.87 to +1.26 LSB.
      - doc/offset_tt.txt, the datasheet's error budget, and scripts/offset_budget.py with its tests
    * - V4
      - Hold was timed only at ss at -40 C and ff at 100 C. The fast, cold corner, where the cells are

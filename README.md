@@ -90,7 +90,7 @@ other (wake bench below).
 
 | Event | Timing | Source |
 |---|---|---|
-| START | sampled at a rising edge of CLK; it must not change from 0.27 to 0.87 ns after the edge at the pins (a setup of -0.27 ns and a hold of 0.87 ns, the widest of the flow's three corners); a change before that window is taken at that edge, and one after it at the next, so a host flip-flop on CLK with a clock-to-output delay over 0.87 ns may drive it | flow bench, routed lux_sar (start_setup_ns, start_hold_ns) |
+| START | sampled at a rising edge of CLK; it must not change from 0.27 to 0.83 ns after the edge at the pins (a setup of -0.27 ns and a hold of 0.83 ns, the widest of the flow's three corners); a change before that window is taken at that edge, and one after it at the next, so a host flip-flop on CLK with a clock-to-output delay over 0.83 ns may drive it | flow bench, routed lux_sar (start_setup_ns, start_hold_ns) |
 | RST_N low | resets the logic at once and powers the front end down if EN is low | RTL |
 | RST_N release | takes three edges of CLK: two rising edges, then the falling edge after them releases the logic; with EN and START high the first EOC comes at the twelfth rising edge | RTL, logic bench |
 | EN fall | powers the front end down at once, with CLK running or stopped: BIAS_EN falls 1.4 ns after EN at tt | powerdown bench, logic on transistors |
@@ -112,12 +112,12 @@ printed the figure, under build/signoff/lux_adc/spec/.
 | error_typical | within 2 LSB | -0.47 to +0.33 LSB | tt, four parts | extracted | conversion |
 | error | within 4 LSB | -0.47 to +0.33 LSB | each corner, four parts | extracted | conversion |
 | stack_error | within 3 LSB | -0.51 to +0.33 LSB | each corner, three parts | extracted | stack |
-| offset_sigma | at most 3 mV | 1.59 mV | tt, 30 samples | extracted | offset |
-| droop | within 2.3 mV | -0.064 to +0.065 mV | ff_hot at 1.62 and 1.98 V | extracted | droop |
-| power | at most 6 uW | 1.64 uW | tt | extracted | power |
-| power_stretch | at most 3 uW | 1.64 uW | tt | extracted | power |
-| noise_stretch | at most 1 mV | 0.18 to 0.28 mV, an estimate from .noise | each corner | extracted | noise |
-| core_droop | within 2.3 mV | -0.064 to +0.065 mV | each corner | extracted, core alone | core_droop (signoff/lux_fgcore.toml) |
+| offset_sigma | at most 3 mV | 1.64 mV | tt, 30 samples | extracted | offset |
+| droop | within 2.3 mV | -0.063 to +0.064 mV | ff_hot at 1.62 and 1.98 V | extracted | droop |
+| power | at most 6 uW | 1.65 uW | tt | extracted | power |
+| power_stretch | at most 3 uW | 1.65 uW | tt | extracted | power |
+| noise_stretch | at most 1 mV | 0.19 to 0.29 mV, an estimate from .noise | each corner | extracted | noise |
+| core_droop | within 2.3 mV | -0.063 to +0.064 mV | each corner | extracted, core alone | core_droop (signoff/lux_fgcore.toml) |
 | core_area | reported | 29,210 um2 | | drawn | LVS of lux_fgcore |
 | dnl | within 0.5 LSB | -0.094 to -0.016 LSB | tt, 30 samples | extracted, model | linearity |
 | missing_codes | none | 0 in every sample | tt, 30 samples | extracted, model | linearity |
@@ -125,8 +125,8 @@ printed the figure, under build/signoff/lux_adc/spec/.
 | logic_bench | no failure | 0 failures | RTL and model in Icarus | | logic |
 | logic_reset | no unknown output | 0 | RTL in Icarus | | logic |
 | flow_violations | none | 0 | routed lux_sar | | flow |
-| setup_slack | at least 0 ns | 3.88 ns, at slow | slow, fast and fast-cold corners, 5 % derate | | flow |
-| hold_slack | at least 0 ns | 0.138 ns, at fast and fast-cold | slow, fast and fast-cold corners, 5 % derate | | flow |
+| setup_slack | at least 0 ns | 3.87 ns, at slow | slow, fast and fast-cold corners, 5 % derate | | flow |
+| hold_slack | at least 0 ns | 0.095 ns, at fast | slow, fast and fast-cold corners, 5 % derate | | flow |
 
 The eight bench voltages give the same codes at every corner, each the nearest code to V_IN / 4.6875 mV:
 
@@ -144,16 +144,16 @@ same run.
 |---|---|---|---|
 | preamp_gain | at least 6 | 7.09 to 9.42 over the corners, 7.16 least of 30 samples at tt | offset |
 | preamp_gain_low_supply | at least 6 | 6.26 least of 30 samples at ff, 85 C and 1.62 V | offset |
-| diode_share | at least 0.10 | 0.143 to 0.150 over the corners, 0.122 least of 30 samples at tt | offset |
+| diode_share | at least 0.10 | 0.143 to 0.150 over the corners, 0.124 least of 30 samples at tt | offset |
 | latch_decisions | no error | 0 errors on +0.5 mV and -0.5 mV, and Q holds through each reset | latch |
 | tail_headroom | at least 0.12 V | 0.144 V at ss_cold, 0.170 V least of 30 samples at tt | bias |
-| plate_settling | within 0.47 mV | 11 uV worst | plate |
+| plate_settling | within 0.47 mV | 37 uV worst, at ff_hot | plate |
 | plate_overlap | 0 ns | 0 ns | plate |
-| core_ratio | within 0.3 % | -0.051 to -0.037 % | core_ratios (extracted core) |
-| core_carry | within 0.1 unit | -0.028 to +0.002 unit | core_ratios (extracted core) |
+| core_ratio | within 0.3 % | -0.047 to -0.034 % | core_ratios (extracted core) |
+| core_carry | within 0.1 unit | -0.037 to +0.003 unit | core_ratios (extracted core) |
 | reset_spread | within 0.1 LSB | at most 0.0005 LSB | conversion |
 | reset_spread_stack | within 0.1 LSB | at most 0.0003 LSB | stack |
-| dnl_wide | within 0.5 LSB | -0.454 to +0.218 LSB over 30 samples, each unit's draw scaled to 2.8 % um | linearity |
+| dnl_wide | within 0.5 LSB | -0.454 to +0.217 LSB over 30 samples, each unit's draw scaled to 2.8 % um | linearity |
 
 The modes have rows of the project's own, run by the powerdown, wake and single benches at the three corners.
 Each of these benches feeds IBIAS from a host's PMOS mirror set to 100 nA, since an ideal source would drive
@@ -163,12 +163,12 @@ schematics and the core extracted.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| powerdown_current | at most 5 nA | 3.55 nA at tt, 2.50 nA at ss_cold, the highest of three states | tt, ss_cold | powerdown |
-| powerdown_ratio | at most 0.1 of the running current | 0.022 (20.8 nA against 0.97 uA) | ff_hot | powerdown |
+| powerdown_current | at most 5 nA | 3.60 nA at tt, 2.54 nA at ss_cold, the highest of three states | tt, ss_cold | powerdown |
+| powerdown_ratio | at most 0.1 of the running current | 0.022 (21.0 nA against 0.97 uA) | ff_hot | powerdown |
 | wake_error | within 1 LSB | -0.13 LSB, code 194 for 0.910 V, at every corner | each corner | wake |
 | single_error | within 1 LSB | +0.13 LSB, code 62 for 0.290 V, at every corner | each corner | single |
 | single_energy | at most 2 nJ | 1.53 nJ (1.34 at ss_cold, 1.76 at ff_hot) | tt | single |
-| power_10sps (goal) | at most 30 nW | 24.5 nW (19.5 at ss_cold, 61.4 at ff_hot) | tt | single |
+| power_10sps (goal) | at most 30 nW | 25.1 nW (20.0 at ss_cold, 62.7 at ff_hot) | tt | single |
 
 The trim has rows of the project's own as well (the datasheet's Trim section gives the procedure). The step
 rows run the model on the extracted core in 30 fixed-seed mismatch samples at tt, and the residual rows run
@@ -177,10 +177,10 @@ sides of a transition, with the codes found at tt kept at the other corners.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| trim_offset_step | 0.25 to 0.75 LSB, every step of TRIM_OS | 0.4869 to 0.5145 LSB | tt, 30 samples | trim_steps |
-| trim_offset_step_wide | 0.25 to 0.75 LSB, draws scaled to 2.8 % um | 0.4105 to 0.5848 LSB | tt, 30 samples | trim_steps |
-| trim_gain_step | 0.29 to 0.49 %, every step of TRIM_G | 0.3787 to 0.4207 % | tt, 30 samples | trim_steps |
-| trim_gain_step_wide | 0.29 to 0.49 %, draws scaled to 2.8 % um | 0.3734 to 0.4379 % | tt, 30 samples | trim_steps |
+| trim_offset_step | 0.25 to 0.75 LSB, every step of TRIM_OS | 0.4846 to 0.5149 LSB | tt, 30 samples | trim_steps |
+| trim_offset_step_wide | 0.25 to 0.75 LSB, draws scaled to 2.8 % um | 0.410 to 0.601 LSB | tt, 30 samples | trim_steps |
+| trim_gain_step | 0.29 to 0.49 %, every step of TRIM_G | 0.378 to 0.421 % | tt, 30 samples | trim_steps |
+| trim_gain_step_wide | 0.29 to 0.49 %, draws scaled to 2.8 % um | 0.367 to 0.442 % | tt, 30 samples | trim_steps |
 | trim_zero | within 0.5 LSB | 0 to 0.5 LSB, codes 1 and -1 | tt | trim |
 | trim_reference | within 0.5 LSB | +0.12 to +0.24 LSB, the stack at 10 uA | tt | trim |
 | trim_zero_corners | within 1 LSB | 0.5 to 1 LSB at both corners | ss_cold, ff_hot | trim |
@@ -295,23 +295,28 @@ eight voltages over 10 mismatch samples at tt, `make offset_samples` runs the of
 tt and prints the error budget's offset term (doc/offset_tt.txt), and `make steps` compares the conversion bench's step control
 with the tight setting at the three corners. `make power` splits the power by block, `make ramp` converts a
 fine ramp with the model at tt, and `make datasheet` redraws the datasheet's curves from the last `make check`
-and those records.
+and those records. `make trim_samples` runs the trim over 10 mismatch samples at tt. `make trim_record` writes
+the codes that the trim bench finds at tt into benches/trim_tt.txt, which the other corners take, and the trim
+bench at tt fails while that record differs from what it finds.
 
 ## Run times
 
-A run of `.ci/run` on a fresh clone with an empty HOME took 2073 s (34.6 minutes) on 8 cores and ended with
+A run of `.ci/run` on a fresh clone with an empty HOME took 2947 s (49.1 minutes) on 8 cores and ended with
 SIGNOFF PASS for both configurations. That misses the 25 minutes aimed at, and it is listed in
-signoff/pending. lux_adc's spec phase took 1533 s and its faults phase 514 s after it. The 241 tool runs of
-that CI add up to 11541 s (scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would
-need about 6401 s, 106.7 minutes, which misses the 90 aimed at as well.
+signoff/pending. lux_adc's spec phase took 1906 s and its faults phase 1017 s after it. The 308 tool runs of
+that CI add up to 15457 s (scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would
+need about 8743 s, 145.7 minutes, which misses the 90 aimed at as well.
 
-The power bench's four two-conversion runs, with the logic on transistors, took 935 to 999 s each and set the
-spec phase, beside the powerdown runs of 548 to 566 s and the single runs of 589 to 657 s, also on
+The power bench's four two-conversion runs, with the logic on transistors, took 1135 to 1186 s each and set
+the spec phase, beside the powerdown runs of 622 to 649 s and the single runs of 638 to 718 s, also on
 transistors. These runs use ngspice's default solver in place of KLU, which stalled the powerdown run (design
-notes, "The transistor runs and KLU"), and the power runs took about a third longer with it than the 704 to
-716 s of the previous CI run with KLU. The faults phase waits for the planted bias fault's powerdown runs, 508
-and 512 s. The co-simulated runs took 19 to 38 s for the conversion bench, 20 to 31 s for the stack bench, 27
-to 38 s for the model bench and 25 to 74 s for the wake bench. An offset sample takes about 20 s, and DRC, LVS
+notes, "The transistor runs and KLU"). They took a fifth longer than in the CI run before the trim (935 to
+999 s for the power bench), with the logic grown from 128 to 140 cells and the trim's plate drivers added.
+The faults phase waits for the planted bias fault's powerdown runs, 476 s at tt and 1014 s at ss_cold,
+against 508 and 512 s before. The trim bench took 91 to 107 s a corner, with four to six transistor runs of
+about 22 s each, and the trim_steps bench 1 to 2 s a sample.
+The co-simulated runs took 32 to 46 s for the conversion bench, 32 to 44 s for the stack bench, 53
+to 58 s for the model bench and 49 to 67 s for the wake bench. An offset sample takes about 20 s, and DRC, LVS
 and extraction of the core take seconds. `make steps` records the step-control comparison behind these times
 in doc/design_notes.rst. Outside CI, `make cross` took 82 minutes beside a CI run, and `make offset_samples`
 27 minutes on 2 cores, both before the logic was co-simulated.
