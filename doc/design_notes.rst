@@ -445,3 +445,12 @@ reference is now the stack at 10 uA (0.401 V, code 86 at tt), where the same res
 one gain step is worth 0.34 LSB at the reference rather than 0.19. The trim bench found a gain code of -1 there
 (trim bench at tt, run build/runs/i12_trim5). The model still reads -0.67 LSB near full scale after the trim,
 against -0.13 LSB before it, since one gain step is worth about 1 LSB at full scale whatever the reference.
+
+Power runs stopped at their time-out
+------------------------------------
+
+With the trim's cells in the logic and its drivers in lux_plate, the power bench's runs with the logic on
+transistors took 1135 to 1186 s in a fresh-clone CI run, and in the next such run all four passed the bench's
+time-out of 20 minutes and were stopped as hung, which failed the power row. The planted bias fault's
+powerdown run at ss_cold had taken 1014 s as well. Both benches now stop a run as hung only after 30 minutes.
+The run time itself stays in the pending list (conversion_run_time).
