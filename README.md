@@ -301,22 +301,22 @@ bench at tt fails while that record differs from what it finds.
 
 ## Run times
 
-A run of `.ci/run` on a fresh clone with an empty HOME took 2947 s (49.1 minutes) on 8 cores and ended with
+A run of `.ci/run` on a fresh clone with an empty HOME took 3360 s (56.0 minutes) on 8 cores and ended with
 SIGNOFF PASS for both configurations. That misses the 25 minutes aimed at, and it is listed in
-signoff/pending. lux_adc's spec phase took 1906 s and its faults phase 1017 s after it. The 308 tool runs of
-that CI add up to 15457 s (scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would
-need about 8743 s, 145.7 minutes, which misses the 90 aimed at as well.
+signoff/pending. lux_adc's spec phase took 2139 s and its faults phase 1190 s after it. The 308 tool runs of
+that CI add up to 17505 s (scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would
+need about 9924 s, 165.4 minutes, which misses the 90 aimed at as well.
 
-The power bench's four two-conversion runs, with the logic on transistors, took 1135 to 1186 s each and set
-the spec phase, beside the powerdown runs of 622 to 649 s and the single runs of 638 to 718 s, also on
+The power bench's four two-conversion runs, with the logic on transistors, took 1257 to 1276 s each and set
+the spec phase, beside the powerdown runs of 652 to 700 s and the single runs of 668 to 750 s, also on
 transistors. These runs use ngspice's default solver in place of KLU, which stalled the powerdown run (design
-notes, "The transistor runs and KLU"). They took a fifth longer than in the CI run before the trim (935 to
-999 s for the power bench), with the logic grown from 128 to 140 cells and the trim's plate drivers added.
-The faults phase waits for the planted bias fault's powerdown runs, 476 s at tt and 1014 s at ss_cold,
-against 508 and 512 s before. The trim bench took 91 to 107 s a corner, with four to six transistor runs of
-about 22 s each, and the trim_steps bench 1 to 2 s a sample.
-The co-simulated runs took 32 to 46 s for the conversion bench, 32 to 44 s for the stack bench, 53
-to 58 s for the model bench and 49 to 67 s for the wake bench. An offset sample takes about 20 s, and DRC, LVS
+notes, "The transistor runs and KLU"). They took about a third longer than in the CI run before the trim (935
+to 999 s for the power bench), with the logic grown from 128 to 140 cells and the trim's plate drivers added,
+and in one CI run they passed the bench's former time-out of 20 minutes (design notes). The faults phase waits
+for the planted bias fault's powerdown runs, 1187 s at tt and 626 s at ss_cold. The trim bench took 150 to
+160 s a corner, with four to six transistor runs each, and the trim_steps bench 1 to 2 s a sample. The
+co-simulated runs took 55 to 61 s for the conversion bench, 50 to 70 s for the stack bench, 64 to 66 s for
+the model bench and 71 to 100 s for the wake bench. An offset sample takes about 20 s, and DRC, LVS
 and extraction of the core take seconds. `make steps` records the step-control comparison behind these times
 in doc/design_notes.rst. Outside CI, `make cross` took 82 minutes beside a CI run, and `make offset_samples`
 27 minutes on 2 cores, both before the logic was co-simulated.
