@@ -2,6 +2,7 @@
 """Model against transistors: one part's two voltages, converted by lux_adc and by its model at the run's corner."""
 
 import sys
+from typing import NamedTuple
 
 import core_ratios
 import lux_model
@@ -29,6 +30,33 @@ def droop_points(figures):
     return lux_model.droop_points(points)
 
 
+class CornerModel(NamedTuple):
+    """The model's block figures at the run's corner, and its parameters from them and the core."""
+    offset_mv: float
+    attenuation: float
+    droop_ends: list
+    parameters: dict
+
+
+def corner_model(header, netlist, folder):
+    """The trip-point and leakage runs at the run's corner, and the model's parameters from them with the
+    couplings of the core in netlist."""
+    # trip point and attenuation
+    offset = lux_model.parse_figures(lux_model.run_ngspice(
+        lux_model.compose_deck(lux_model.ROOT / "benches/offset.sp", header, netlist), folder, "offset"))
+    offset_mv = lux_model.single(offset, "offset_mv", "the trip-point run")
+    attenuation = lux_model.single(offset, "attenuation", "the trip-point run")
+
+    # droop over 1 ms at both ends of the input range, with the gate's level at each
+    droop = lux_model.parse_figures(lux_model.run_ngspice(
+        lux_model.compose_deck(lux_model.ROOT / "benches/droop.sp", header, netlist), folder, "droop"))
+    droop_ends = droop_points(droop)
+
+    parameters = lux_model.model_parameters(core_ratios.core_couplings(netlist), attenuation, offset_mv * 1e-3,
+                                            droop_ends)
+    return CornerModel(offset_mv, attenuation, droop_ends, parameters)
+
+
 def agreement(model_codes, transistor):
     if len(model_codes) != len(transistor):
         raise RunError("the model and the transistors converted different counts of voltages")
@@ -52,18 +80,7 @@ def main():
                                                    params, folder)
         process, log = lux_model.start_ngspice(conversion, folder, "conversion")
         try:
-            # trip point and attenuation
-            offset = lux_model.parse_figures(lux_model.run_ngspice(
-                lux_model.compose_deck(lux_model.ROOT / "benches/offset.sp", header, netlist), folder, "offset"))
-            offset_mv = lux_model.single(offset, "offset_mv", "the trip-point run")
-            attenuation = lux_model.single(offset, "attenuation", "the trip-point run")
-
-            # droop over 1 ms at both ends of the input range, with the gate's level at each
-            droop = lux_model.parse_figures(lux_model.run_ngspice(
-                lux_model.compose_deck(lux_model.ROOT / "benches/droop.sp", header, netlist), folder, "droop"))
-            droop_ends = droop_points(droop)
-
-            couplings = core_ratios.core_couplings(netlist)
+            corner = corner_model(header, netlist, folder)
         except BaseException:
             process.kill()
             process.wait()
@@ -73,17 +90,16 @@ def main():
         transistor, volts = transistor_codes(lux_model.parse_figures(text))
 
         # model at the same corner
-        parameters = lux_model.model_parameters(couplings, attenuation, offset_mv * 1e-3, droop_ends)
-        binary = lux_model.compile_model(parameters, folder)
+        binary = lux_model.compile_model(corner.parameters, folder)
         model_codes = lux_model.model_pair(binary, volts[0], volts[1])
         differences = agreement(model_codes, transistor)
     except (RunError, core_ratios.NetlistError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"model_offset_mv = {offset_mv:.4f}")
-    print(f"model_attenuation = {attenuation:.5f}")
-    for end, point in zip(("low", "high"), droop_ends):
+    print(f"model_offset_mv = {corner.offset_mv:.4f}")
+    print(f"model_attenuation = {corner.attenuation:.5f}")
+    for end, point in zip(("low", "high"), corner.droop_ends):
         print(f"model_droop_gate_{end}_mv = {point.gate_v * 1e3:.2f}")
         print(f"model_droop_{end}_mv_per_ms = {point.rate_v_per_s:.5f}")
     for vin, measured, model, difference in zip(volts, transistor, model_codes, differences):

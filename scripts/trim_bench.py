@@ -7,6 +7,7 @@ import math
 import re
 import sys
 from pathlib import Path
+from typing import Callable, NamedTuple
 
 import core_ratios
 import lux_model
@@ -109,15 +110,24 @@ class Transistors:
         return codes
 
 
+class Level(NamedTuple):
+    """A level to bracket: request(k) gives the run's (zero, offset, gain, level) at move k, each move is step
+    LSB, and guess is the first move expected to read target or more for a reading whose ideal is expected."""
+    request: Callable
+    target: int
+    expected: float
+    step: float
+    guess: int
+
+
 def brackets(transistors, levels):
     """Each level's residual interval from transistor conversions on both sides of its transition.
 
-    levels maps a name to (request, target, expected, step, guess): request(k) gives the run's (zero, offset,
-    gain, level) at move k, and guess is the first move expected to reach target. The levels' walks run side
-    by side, one conversion of each a round.
+    levels maps a name to its Level. The levels' walks run side by side, one conversion of each a round.
     """
+    levels = {name: Level(*level) for name, level in levels.items()}
     readings = {name: {} for name in levels}
-    pending = {name: level[4] for name, level in levels.items()}
+    pending = {name: level.guess for name, level in levels.items()}
     done = {}
     while pending:
         asked = []
@@ -128,40 +138,31 @@ def brackets(transistors, levels):
                     break
         if any(len(readings[name]) >= RUN_LIMIT for name, _ in asked):
             raise RunError(f"no transition found in {RUN_LIMIT} conversions")
-        codes = transistors.convert([levels[name][0](move) for name, move in asked])
+        codes = transistors.convert([levels[name].request(move) for name, move in asked])
         for (name, move), code in zip(asked, codes):
             readings[name][move] = code
         for name in list(pending):
-            _, target, expected, step, _ = levels[name]
+            level = levels[name]
             guess = pending[name]
             seen = readings[name]
-            if guess in seen and seen[guess] < target:
+            if guess in seen and seen[guess] < level.target:
                 pending[name] = guess + 1
-            elif guess - 1 in seen and seen[guess - 1] >= target:
+            elif guess - 1 in seen and seen[guess - 1] >= level.target:
                 pending[name] = guess - 1
             elif guess in seen and guess - 1 in seen:
-                done[name] = (trim.bracket(seen, target, expected, step), seen)
+                done[name] = (trim.bracket(seen, level.target, level.expected, level.step), seen)
                 del pending[name]
     return done
 
 
-def block_runs(header, netlist, folder):
-    """Trip point, attenuation and droop at the corner, and the stack's voltage at the reference light."""
+def reference_voltage(header, netlist, folder):
+    """The stack's voltage at the reference light, at the run's corner."""
     level = lux_model.parse_figures(lux_model.run_ngspice(
         lux_model.compose_deck(LEVEL_DECK, header, netlist, {"light": REFERENCE_LIGHT_A}), folder, "level"))
     voc = lux_model.single(level, "voc_v", "the stack's run")
     if not 0 < voc < 1.2:
         raise RunError(f"the stack's voltage {voc} V lies outside the span")
-    offset = lux_model.parse_figures(lux_model.run_ngspice(
-        lux_model.compose_deck(ROOT / "benches/offset.sp", header, netlist), folder, "offset"))
-    droop = lux_model.parse_figures(lux_model.run_ngspice(
-        lux_model.compose_deck(ROOT / "benches/droop.sp", header, netlist), folder, "droop"))
-    parameters = lux_model.model_parameters(
-        core_ratios.core_couplings(netlist),
-        lux_model.single(offset, "attenuation", "the trip-point run"),
-        lux_model.single(offset, "offset_mv", "the trip-point run") * 1e-3,
-        model_bench.droop_points(droop))
-    return voc, parameters
+    return voc
 
 
 # the transition near full scale that the model's record reads
@@ -216,7 +217,8 @@ def main(argv=None):
         # The trim is found once, at test, so only tt searches; the other corners take the recorded codes, and
         # the model predicts their residuals with them.
         found_here = corner == "tt"
-        voc, parameters = block_runs(header, netlist, folder)
+        voc = reference_voltage(header, netlist, folder)
+        parameters = model_bench.corner_model(header, netlist, folder).parameters
         expected = voc / LSB
         target = math.floor(expected) + 1
         (offset, gain), untrimmed, predicted = model_trim(parameters, folder, voc,
@@ -236,12 +238,13 @@ def main(argv=None):
 
         # both levels on the transistors, each walked to its transition from the model's prediction
         def zero_level(codes, residual):
-            return (lambda move: (True, codes[0] + move, codes[1], 0.0), 1, 0.0, ZERO_MOVE_LSB,
-                    first_move(0.5, ZERO_MOVE_LSB, residual))
+            return Level(lambda move: (True, codes[0] + move, codes[1], 0.0), 1, 0.0, ZERO_MOVE_LSB,
+                         first_move(0.5, ZERO_MOVE_LSB, residual))
 
         def reference_level(codes, residual):
-            return (lambda move: (False, codes[0], codes[1], voc + move * REFERENCE_MOVE_LSB * LSB), target,
-                    expected, REFERENCE_MOVE_LSB, first_move(target - 0.5 - expected, REFERENCE_MOVE_LSB, residual))
+            return Level(lambda move: (False, codes[0], codes[1], voc + move * REFERENCE_MOVE_LSB * LSB), target,
+                         expected, REFERENCE_MOVE_LSB,
+                         first_move(target - 0.5 - expected, REFERENCE_MOVE_LSB, residual))
 
         levels = {"zero": zero_level((offset, gain), predicted[0]),
                   "reference": reference_level((offset, gain), predicted[1])}
