@@ -86,7 +86,8 @@ end
 
 * currents and power over the second conversion
 * The logic's own current counts only where it runs on transistors. Co-simulated, its ammeter reads the kit
-* cells at its pins alone, so the VDD current less the logic's is what the two views share.
+* cells at its pins alone, so the VDD current less the logic's is what the two views share, and the power is
+* the converter's less the logic's core.
 meas tran tfirst when v(eoc)=$&half rise=1
 meas tran tsecond when v(eoc)=$&half rise=2
 meas tran ivdd avg i(vdd) from=$&tfirst to=$&tsecond
@@ -98,8 +99,10 @@ let reference = -ivref * 1e6
 echo "analog_ua = $&analog"
 echo "logic_ua = $&logic"
 echo "vref_ua = $&reference"
+let power = -(ivdd * vsupply + ivref * 1.2) * 1e6
 if logic_transistors > 0
-  let power = -(ivdd * vsupply + ivref * 1.2) * 1e6
   echo "power_uw = $&power"
+else
+  echo "power_less_logic_uw = $&power"
 end
 .endc

@@ -3,10 +3,11 @@ powerdown: lux_adc converting, then EN low, and each supply's current in three p
 * the logic's share of the power-down current can be read apart. EN is low until 160 us, so the operating
 * point is the settled power-down, as in the single bench, and START is held high, so EN's rise starts the
 * first conversion: the edge of 202 us sees EN high and the front end wakes at 302 us. The host stops CLK in
-* its low phase at the instant EN falls, in the search, and the first state is read 0.75 ms later. CLK then
-* runs again with EN still low; its first edge returns the sequencer to period 0, and the second state is
-* read from the period after it. Last RST_N falls with EN low. Each state is read over two whole clock
-* periods.
+* its low phase at the instant EN falls, in period 4 of the search, and the first state is read 0.75 ms
+* later. CLK then runs again with EN still low; its first edge returns the sequencer to period 0, and the
+* second state is read from the period after it. Last RST_N falls with EN low. Each state is read over one
+* whole clock period once its current has settled, since every clock edge costs the run a few hundred time
+* points.
 .include $ROOT/spice/lux_frontend.spice
 .include $ROOT/benches/modes.inc
 .include $ROOT/benches/logic_cells.inc
@@ -20,9 +21,9 @@ xsar clk rst_n en start zero trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_o
 + cmp rst_fg sample halfn dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 trimn0 trimn1 trimn2 trimn3 trimn4
 + trimn5 gain0 gain1 gain2 gain3 bias_en latch_clk d0 d1 d2 d3 d4 d5 d6 d7 eoc vdd_logic 0 lux_sar
 
-* EN rises at 160 us, EN falls and CLK stops at 760 us, CLK runs again from 1.76 ms, and RST_N falls at 2.16 ms
+* EN rises at 160 us, EN falls and CLK stops at 760 us, CLK runs again from 1.76 ms, and RST_N falls at 2.06 ms
 vrun clk_run 0 pwl(0 1 760u 1 760.005u 0 1.76m 0 1.760005m 1)
-vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2.16m {vdd} 2.160005m 0)
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2.06m {vdd} 2.060005m 0)
 ven en_source 0 pwl(0 0 160u 0 160.005u {vdd} 760u {vdd} 760.005u 0)
 vstart start_source 0 {vdd}
 
@@ -36,7 +37,7 @@ cin in 0 4p
 
 .control
 set num_threads=1
-tran 10u 2.41m
+tran 10u 2.21m
 
 let half = vsupply / 2
 
@@ -70,11 +71,11 @@ echo "running_ua = $&running_ua"
 let starts = vector(3)
 let starts[0] = 1.51m
 let starts[1] = 1.902m
-let starts[2] = 2.202m
+let starts[2] = 2.102m
 let k = 0
 while k < 3
   let from = starts[k]
-  let to = from + 200u
+  let to = from + 100u
   meas tran biasdown find v(bias_en) at=$&from
   meas tran latchheld find v(latch_clk) at=$&from
   if biasdown > half

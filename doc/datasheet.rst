@@ -282,13 +282,13 @@ benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host
      - ss_cold
      - ff_hot
    * - VDD, logic
-     - 3.01
+     - 3.02
      - 2.01
-     - 20.06
+     - 20.08
    * - VDD, analog blocks
-     - 0.94
-     - 0.86
-     - 1.26
+     - 0.99
+     - 0.90
+     - 1.30
    * - VREF
      - 0.021
      - 0.019
@@ -298,29 +298,32 @@ benches of this section feed the pin from a PMOS mirror set to 100 nA, as a host
      - 0.006
      - 0.030
    * - Total
-     - 3.60
-     - 2.54
-     - 20.96
+     - 3.65
+     - 2.58
+     - 21.03
    * - Running current, for comparison
      - 933
      - 914
      - 967
 
-The powerdown bench wakes the converter by EN with START high, stops CLK at the instant EN falls in the
-period 4 of the search, and averages each supply over two clock periods in each state: 0.75 ms after the
+The powerdown bench wakes the converter by EN with START high, stops CLK at the instant EN falls in
+period 4 of the search, and averages each supply over one clock period in each state: 0.75 ms after the
 fall with CLK stopped, then with CLK running again from the period after the edge that drops the interrupted
-search, then with RST_N low (powerdown bench of ``make check``, schematic front end and logic on transistors
-with the extracted core). The analog blocks' highest figure is the first state's, where they still settle
-from the search, and the logic's and the total's are the third state's. BIAS_EN falls 1.4 ns after EN at tt,
-2.5 ns at ss_cold and 1.1 ns at ff_hot, with no clock edge. The kit's flip-flops set the floor at ff_hot,
-where they leak up to 20.1 nA. The project's rows hold the total to 5 nA at tt and ss_cold and to a tenth of
-the running current at ff_hot.
+search, then 42 us after RST_N falls (powerdown bench of ``make check``, schematic front end and logic on
+transistors with the extracted core). The analog blocks' highest figure is the first state's, where they
+still settle from the search, and the logic's and the total's are the third state's. BIAS_EN falls 1.4 ns
+after EN at tt, 2.5 ns at ss_cold and 1.1 ns at ff_hot, with no clock edge. The kit's flip-flops set the
+floor at ff_hot, where they leak up to 20.1 nA. The project's rows hold the total to 5 nA at tt and ss_cold
+and to a tenth of the running current at ff_hot, and the bias with its loads alone to 2 nA at every corner
+(bias_off bench, 1.01 nA at tt, 0.93 nA at ss_cold and 1.27 nA at ff_hot).
 
-A single conversion of 0.290 V from idle and back takes 1.53 nJ at tt, 1.34 nJ at ss_cold and 1.76 nJ at
-ff_hot, from START's rise to the return to power-down, and gives code 62 at each corner (single bench of
-``make check`` at the three corners, schematic front end and logic on transistors with the extracted core).
-The same runs read the idle power over one clock period before the wake, 10.0 nW at tt, 6.7 nW at ss_cold and
-45.7 nW at ff_hot. At 10 S/s the average power is then 25.1 nW at tt, against a goal of 30 nW.
+A single conversion of 0.290 V from idle and back takes 1.53 nJ at tt, from START's rise to the return to
+power-down, and the same run reads the idle power over one clock period before the wake, 10.0 nW (single
+bench of ``make check``, schematic front end and logic on transistors with the extracted core). At 10 S/s the
+average power is then 25.1 nW at tt, against a goal of 30 nW. The same sequence with the logic co-simulated
+gives code 62 at each corner (single_cosim bench of ``make check``). At ss_cold and ff_hot the energy was last
+read with the logic on transistors in the fresh-clone CI run on 32fe21b, before the trim's cells and drivers
+were added: 1.34 nJ and 1.76 nJ, with 6.7 nW and 45.7 nW of idle power.
 
 .. image:: average_power.png
 
@@ -489,7 +492,9 @@ Power
 -----
 
 The converter draws 1.65 uW at tt, 1.8 V and 27 C at 1 kS/s, reference charge included (power bench of
-``make check``, which runs the conversion bench's four parts with the logic on transistors, against 6 uW). The preamplifier's 0.5 uA tail takes about half of it.
+``make check``, which runs the conversion bench's part 3 with the logic on transistors, against 6 uW). Less
+the logic's core, which the co-simulated conversion bench leaves out, it draws 1.42 to 1.84 uW over the
+eight voltages and the three corners, the most at ff_hot. The preamplifier's 0.5 uA tail takes about half of it.
 
 .. image:: power_breakdown.png
 

@@ -454,3 +454,90 @@ transistors took 1135 to 1186 s in a fresh-clone CI run, and in the next such ru
 time-out of 20 minutes and were stopped as hung, which failed the power row. The planted bias fault's
 powerdown run at ss_cold had taken 1014 s as well. Both benches now stop a run as hung only after 30 minutes.
 The run time itself stays in the pending list (conversion_run_time).
+
+Sign-off too long for two cores
+-------------------------------
+
+A fresh-clone CI run on d081449 took 2441 s on 8 cores, and its 308 runs summed to 12,722 s, which
+scripts/run_times.py puts at 7,212 s on 2 cores, past CI's two hours. The runs with the logic on the kit's
+transistors made 68 % of that sum: the power bench's four parts, the powerdown and single benches at three
+corners, and the planted bias fault's powerdown runs. Most of what those runs read, codes, times and the
+analog blocks' current, the co-simulated view gives at under a tenth of the cost (doc/cosim_check.txt). We now
+run the logic on transistors only where its own current is the figure:
+
+- the power bench at tt on part 3, whose total holds the logic's current,
+- the powerdown bench at the three corners, whose three states are mostly the logic's leakage,
+- the single bench at tt, for the energy and the idle power.
+
+The single bench's sequence runs co-simulated at every corner as single_cosim, which gives the code, and
+the conversion bench prints the converter's power less the logic's core at every part and corner
+(power_less_logic). The planted bias fault now fails a row of bias_off, lux_bias with the preamplifier, the
+pair and the latch on it, powered down by EN, which runs in a few seconds.
+
+The powerdown bench reads each state over one clock period in place of two, and its run ends after the third
+state, so it takes 25 clock edges in place of 29. The state with CLK stopped costs almost nothing, since a
+run's time points gather at the clock edges. EN still falls in period 4, so that the search register holds
+the same bits as before while CLK is stopped. A first cut that dropped EN in period 3 moved the logic's
+leakage at ff_hot by 0.11 nA with CLK stopped, since the register then held one bit fewer. With the step
+control below, the bench at the three corners (runs build/exp/pd_final, not kept) read every state's total
+within 0.070 nA of the bench before the change at 1e-16 C (d081449), the logic's share within 0.025 nA and
+the analog blocks' within 0.047 nA. The analog blocks read more, since their current still settles from the
+search and the windows now end earlier. The runs took 284 to 301 s with five runs on the 8 cores, against
+about 410 s.
+The single bench at tt gave 1.52597 nJ and 9.996 nW of idle power in 347 s, against 1.52612 nJ, 9.995 nW
+and 470 s.
+
+With the bias fault's patch applied to a copy of the project, the powerdown bench at tt read 878.7 nA in
+its highest state (``signoff sim signoff/lux_adc.toml powerdown --corner tt`` on the copy, 269 s), so it still
+fails there, and bias_off reads 877 nA against 1.01 nA without the patch.
+
+Charge tolerance of the transistor runs
+---------------------------------------
+
+Copies of the power bench's deck at tt, part 3, each with its step control changed and nothing else, were run
+by ngspice in a scratch folder outside the project (not kept), while five to nine runs shared the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Run time
+     - Power (uW)
+   * - 1e-16 C, as signed off before
+     - 24,462
+     - 703 s
+     - 1.64591
+   * - 1e-16 C, device bypass
+     - 24,848
+     - 547 s
+     - 1.64592
+   * - 1e-15 C
+     - 14,285
+     - 474 s
+     - 1.64574
+   * - 1e-15 C, device bypass
+     - 14,463
+     - 372 s
+     - 1.64583
+   * - 1e-14 C, the default
+     - 7,305
+     - 277 s
+     - 1.67031
+
+Each gave codes 79 and 181 with EOC at 1150 and 2150 us. At the default the front end's current read 1.5 %
+high, so it is too loose for a power figure. The transistor benches (benches/logic_cells.inc) now run at
+1e-15 C. ``make cosim_check`` then gave the same 24 codes and EOC times as the co-simulated view at the three
+corners (doc/cosim_check.txt).
+
+Device bypass lost a bit at ss_cold
+-----------------------------------
+
+Bypass skips a transistor's evaluation while its terminals move less than the tolerances. In the copies above
+it moved the power by under 0.01 % at either tolerance and saved about a fifth of the run time, so we tried it
+on the transistor benches. ``make cosim_check`` with bypass then read code 3 for 0.050 V at ss_cold, part 1,
+where the co-simulated view and the run without bypass read 11: bit 3 was lost in the first conversion after
+the reset, with EOC on time (a run of make cosim_check, not kept). The other 23 codes agreed. Bypass holds a
+device's last currents while its voltages stay within the tolerance, which a flip-flop's inner latch near its
+switching point may not survive. That was not shown. The transistor benches run without bypass, and the
+record in doc/cosim_check.txt is the run without it.

@@ -288,7 +288,8 @@ of those needed a repair. The cases below did.
        one, and its energy window would not have counted a second wake either.
      - moderate
      - The run goes on two periods past EOC and fails if BIAS_EN rises a second time after one START pulse.
-     - single bench at tt, ss_cold and ff_hot
+     - single bench at tt with the logic on transistors, and the same sequence co-simulated (single_cosim)
+       at tt, ss_cold and ff_hot
    * - M3
      - In reset the sequencer's clock gate was open and the latch clocked, so with RST_N and EN both low 25
        flip-flops and the unbiased latch switched every period: 6.97 nA at tt and 5.24 nA at ss_cold,

@@ -102,10 +102,10 @@ other (wake bench below).
 Every figure below comes from the sign-off run that `make check` starts (`.ci/run` on a fresh clone), at the
 corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Every
 bench that holds the core simulates its extracted netlist (lux_fgcore from build/gds/lux_fgcore.gds, with
-wiring capacitance), and the other analog blocks are schematics with estimated wire loads. The conversion,
-stack, model and wake benches co-simulate the logic from its gate netlist, and the power, powerdown and single
-benches run it on the kit's transistors (Simulation of the logic, below). The bench named is the run that
-printed the figure, under build/signoff/lux_adc/spec/.
+wiring capacitance), and the other analog blocks are schematics with estimated wire loads. The power bench,
+the powerdown bench and the single bench at tt run the logic on the kit's transistors, since their figures
+hold its own current, and every other bench co-simulates it from its gate netlist (Simulation of the logic,
+below). The bench named is the run that printed the figure, under build/signoff/lux_adc/spec/.
 
 | Row | Limit | Result | Where | Core | Bench |
 |---|---|---|---|---|---|
@@ -114,8 +114,8 @@ printed the figure, under build/signoff/lux_adc/spec/.
 | stack_error | within 3 LSB | -0.51 to +0.33 LSB | each corner, three parts | extracted | stack |
 | offset_sigma | at most 3 mV | 1.64 mV | tt, 30 samples | extracted | offset |
 | droop | within 2.3 mV | -0.063 to +0.064 mV | ff_hot at 1.62 and 1.98 V | extracted | droop |
-| power | at most 6 uW | 1.65 uW | tt | extracted | power |
-| power_stretch | at most 3 uW | 1.65 uW | tt | extracted | power |
+| power | at most 6 uW | 1.65 uW | tt, part 3 | extracted | power |
+| power_stretch | at most 3 uW | 1.65 uW | tt, part 3 | extracted | power |
 | noise_stretch | at most 1 mV | 0.19 to 0.29 mV, an estimate from .noise | each corner | extracted | noise |
 | core_droop | within 2.3 mV | -0.063 to +0.064 mV | each corner | extracted, core alone | core_droop (signoff/lux_fgcore.toml) |
 | core_area | reported | 29,210 um2 | | drawn | LVS of lux_fgcore |
@@ -151,24 +151,29 @@ same run.
 | plate_overlap | 0 ns | 0 ns | plate |
 | core_ratio | within 0.3 % | -0.047 to -0.034 % | core_ratios (extracted core) |
 | core_carry | within 0.1 unit | -0.037 to +0.003 unit | core_ratios (extracted core) |
+| power_less_logic | at most 6 uW | 1.42 to 1.84 uW, the logic's core left out | conversion |
 | reset_spread | within 0.1 LSB | at most 0.0005 LSB | conversion |
 | reset_spread_stack | within 0.1 LSB | at most 0.0003 LSB | stack |
 | dnl_wide | within 0.5 LSB | -0.454 to +0.217 LSB over 30 samples, each unit's draw scaled to 2.8 % um | linearity |
 
-The modes have rows of the project's own, run by the powerdown, wake and single benches at the three corners.
-Each of these benches feeds IBIAS from a host's PMOS mirror set to 100 nA, since an ideal source would drive
-the open pin to some 100 V in power-down. The figures below come from the sign-off run of `make check` in a
-fresh-clone CI run, which runs each of these benches at the three corners, with the front end and the logic as
-schematics and the core extracted.
+The modes have rows of the project's own, run by the powerdown, wake, single and single_cosim benches and by
+bias_off. Each of these benches feeds IBIAS from a host's PMOS mirror set to 100 nA, since an ideal source
+would drive the open pin to some 100 V in power-down. The powerdown bench runs the logic on transistors at the
+three corners and the single bench at tt, where their figures hold the logic's own current. The wake and
+single_cosim benches co-simulate it at the three corners, and single_cosim runs the single bench's sequence
+for its code. bias_off runs lux_bias with the preamplifier, the pair and the latch on it, powered down by EN,
+in a few seconds. The figures below come from the sign-off run of `make check` in a fresh-clone CI run, with
+the front end as schematics and the core extracted.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| powerdown_current | at most 5 nA | 3.60 nA at tt, 2.54 nA at ss_cold, the highest of three states | tt, ss_cold | powerdown |
+| bias_off_current | at most 2 nA | 1.01 nA at tt, 0.93 at ss_cold, 1.27 at ff_hot | each corner | bias_off |
+| powerdown_current | at most 5 nA | 3.65 nA at tt, 2.58 nA at ss_cold, the highest of three states | tt, ss_cold | powerdown |
 | powerdown_ratio | at most 0.1 of the running current | 0.022 (21.0 nA against 0.97 uA) | ff_hot | powerdown |
 | wake_error | within 1 LSB | -0.13 LSB, code 194 for 0.910 V, at every corner | each corner | wake |
-| single_error | within 1 LSB | +0.13 LSB, code 62 for 0.290 V, at every corner | each corner | single |
-| single_energy | at most 2 nJ | 1.53 nJ (1.34 at ss_cold, 1.76 at ff_hot) | tt | single |
-| power_10sps (goal) | at most 30 nW | 25.1 nW (20.0 at ss_cold, 62.7 at ff_hot) | tt | single |
+| single_error | within 1 LSB | +0.13 LSB, code 62 for 0.290 V, at every corner | each corner | single_cosim |
+| single_energy | at most 2 nJ | 1.53 nJ | tt | single |
+| power_10sps (goal) | at most 30 nW | 25.1 nW | tt | single |
 
 The trim has rows of the project's own as well (the datasheet's Trim section gives the procedure). The step
 rows run the model on the extracted core in 30 fixed-seed mismatch samples at tt, and the residual rows run
@@ -193,11 +198,11 @@ The LSB decision registered one period late in lux_sar's RTL (tests/faults/sar_l
 logic_bench there too. One unit of bit 6 drawn on bit 5's bus (tests/faults/layout_bit6_on_bit5.patch) fails
 LVS in lux_fgcore's sign-off. The offset trim's plates moved the wrong way in lux_sar's RTL
 (tests/faults/trim_offset_sign.patch) fail trim_offset_step, whose steps then read -0.5 LSB. The mirrors' clamp
-to VSS left out of lux_bias
-(tests/faults/bias_vbn_unclamped.patch) fails powerdown_current. On a copy of the project with the patch
-applied, `signoff sim` gave 884 nA of power-down current at tt, while the conversion bench on the same copy
-still converted part 1 right at 1.64 uW, since EN is high there. The crossing corners
-outside CI are in doc/cross_corners.rst, where every row is met. Open items are listed in signoff/pending.
+to VSS left out of lux_bias (tests/faults/bias_vbn_unclamped.patch) fails bias_off_current, with 877 nA at tt.
+On a copy of the project with the patch applied, the powerdown bench at tt read 879 nA outside CI, while the
+conversion bench on such a copy still converted part 1 right at 1.64 uW, since EN is high there. The crossing
+corners outside CI are in doc/cross_corners.rst, where every row is met. Open items are listed in
+signoff/pending.
 
 The datasheet, doc/datasheet.rst, opens with the error budget at each corner and shows the main curves.
 
@@ -239,18 +244,20 @@ see a kit cell's edges and drive at every corner, and no ideal source drives the
 
 | Benches | Logic | Why |
 |---|---|---|
-| conversion, stack, model, wake | co-simulated | their figures are codes and times, which the logic sets by its function alone at a 10 kHz clock; its timing is the flow's, at the slow, fast and fast-cold corners |
-| power, powerdown, single | transistors | they measure the logic's current, running and leaking, and they show the whole converter with its logic on transistors converting at every corner |
+| conversion, stack, model, wake, single_cosim, trim | co-simulated | their figures are codes, times and the analog blocks' current, which the logic sets by its function alone at a 10 kHz clock; its timing is the flow's, at the slow, fast and fast-cold corners |
+| power (tt, part 3), powerdown (each corner), single (tt) | transistors | their figures hold the logic's own current: the power at 1 kS/s, the three power-down states and BIAS_EN's fall, and a single conversion's energy and idle power |
 
-On transistors the logic's 128 cells are 1,537 MOSFETs, against 75 in the 27 kit cells at the pins of the
-co-simulated view, and the kit's cells, which carry no parasitics, set most of a run's time points. `make
-cosim_check` runs the conversion bench's four parts at the three corners once with each view, and
-doc/cosim_check.txt keeps its record: the codes, the EOC times, the VDD current less the logic's and each
-run's time. In its run the 24 codes agree, every EOC comes within 0.01 us of the other view's, and the VDD
-current less the logic's agrees within 0.82 %. A two-conversion run took 577 to 721 s on transistors and 26
-to 36 s co-simulated, 19 to 24 times faster, with the 8 cores busy. The co-simulated benches use a lighter
-step control than the transistor ones (benches/logic_cosim.inc against benches/logic_cells.inc), and
-`make steps` compares it with a tight setting. doc/design_notes.rst says why each part of it is there.
+On transistors the logic's 140 cells are 1,586 MOSFETs, against 129 in the 48 kit cells at the pins of the
+co-simulated view, and the kit's cells, which carry no parasitics, set most of a run's time points. A run
+with the logic on transistors spends almost all of its time points within a few nanoseconds of the clock
+edges, so each such bench is cut to the edges that its figures need. `make cosim_check` runs the conversion
+bench's four parts at the three corners once with each view, and doc/cosim_check.txt keeps its record: the
+codes, the EOC times, the VDD current less the logic's and each run's time. In its last run the 24 codes
+agree, every EOC comes within 0.01 us of the other view's, and the VDD current less the logic's agrees within
+0.92 %. A two-conversion run took 464 to 659 s on transistors and 31 to 41 s co-simulated, 14 to 20 times
+faster, with up to eight runs on the 8 cores. The co-simulated benches use a lighter step control than the
+transistor ones (benches/logic_cosim.inc against benches/logic_cells.inc), and `make steps` compares it with
+a tight setting. doc/design_notes.rst says why each part of it is there.
 
 ## Layout
 
