@@ -1,7 +1,7 @@
 bias_off: lux_bias with the preamplifier and the floating-gate pair on it, running, then powered down by EN
 * IBIAS comes from the host's PMOS mirror of the mode benches. EN falls at 20 us with the mirrors' gates and
-* VR at their running levels, and the current left is read from 700 to 800 us, where the powerdown bench
-* reads its first state after the same delay.
+* VR at their running levels, and the current left is read from 700 to 800 us, about as long after the fall
+* as the powerdown bench's first state.
 
 * supplies, the preamplifier on its own
 vdd vdd 0 {vdd}

@@ -493,8 +493,8 @@ Power
 
 The converter draws 1.65 uW at tt, 1.8 V and 27 C at 1 kS/s, reference charge included (power bench of
 ``make check``, which runs the conversion bench's part 3 with the logic on transistors, against 6 uW). Less
-the logic's core, which the co-simulated conversion bench leaves out, it draws 1.42 to 1.84 uW over the
-eight voltages and the three corners, the most at ff_hot. The preamplifier's 0.5 uA tail takes about half of it.
+the logic's core, which the co-simulated conversion bench leaves out, it draws 1.42 to 1.84 uW over the eight
+voltages and the three corners, the most at ff_hot. The preamplifier's 0.5 uA tail takes about half of it.
 
 .. image:: power_breakdown.png
 

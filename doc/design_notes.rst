@@ -487,6 +487,9 @@ about 410 s.
 The single bench at tt gave 1.52597 nJ and 9.996 nW of idle power in 347 s, against 1.52612 nJ, 9.995 nW
 and 470 s.
 
+The fresh-clone CI run on the change took 1239 s on 8 cores, and its 310 runs summed to 7091 s, about
+3898 s on 2 cores. Its longest run was the power bench's, 586 s.
+
 With the bias fault's patch applied to a copy of the project, the powerdown bench at tt read 878.7 nA in
 its highest state (``signoff sim signoff/lux_adc.toml powerdown --corner tt`` on the copy, 269 s), so it still
 fails there, and bias_off reads 877 nA against 1.01 nA without the patch.

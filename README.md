@@ -250,7 +250,7 @@ see a kit cell's edges and drive at every corner, and no ideal source drives the
 On transistors the logic's 140 cells are 1,586 MOSFETs, against 129 in the 48 kit cells at the pins of the
 co-simulated view, and the kit's cells, which carry no parasitics, set most of a run's time points. A run
 with the logic on transistors spends almost all of its time points within a few nanoseconds of the clock
-edges, so each such bench is cut to the edges that its figures need. `make cosim_check` runs the conversion
+edges, so those benches run no more clock edges than their figures need. `make cosim_check` runs the conversion
 bench's four parts at the three corners once with each view, and doc/cosim_check.txt keeps its record: the
 codes, the EOC times, the VDD current less the logic's and each run's time. In its last run the 24 codes
 agree, every EOC comes within 0.01 us of the other view's, and the VDD current less the logic's agrees within
@@ -308,25 +308,26 @@ bench at tt fails while that record differs from what it finds.
 
 ## Run times
 
-A run of `.ci/run` on a fresh clone with an empty HOME took 3360 s (56.0 minutes) on 8 cores and ended with
-SIGNOFF PASS for both configurations. That misses the 25 minutes aimed at, and it is listed in
-signoff/pending. lux_adc's spec phase took 2139 s and its faults phase 1190 s after it. The 308 tool runs of
-that CI add up to 17505 s (scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would
-need about 9924 s, 165.4 minutes, which misses the 90 aimed at as well.
+A run of `.ci/run` on a fresh clone with an empty HOME took 1239 s (20.7 minutes) on 8 cores and ended with
+SIGNOFF PASS for both configurations, within the 25 minutes aimed at. lux_adc's spec phase took 925 s and its
+faults phase 287 s after it. The 310 tool runs of that CI add up to 7091 s (scripts/run_times.py, which
+`.ci/run` calls with the run folders), so 2 cores would need about 3898 s, 65 minutes, within the 90 aimed
+at. The longest run took 586 s, under the 10 minutes that a run may take on a loaded machine.
 
-The power bench's four two-conversion runs, with the logic on transistors, took 1257 to 1276 s each and set
-the spec phase, beside the powerdown runs of 652 to 700 s and the single runs of 668 to 750 s, also on
-transistors. These runs use ngspice's default solver in place of KLU, which stalled the powerdown run (design
-notes, "The transistor runs and KLU"). They took about a third longer than in the CI run before the trim (935
-to 999 s for the power bench), with the logic grown from 128 to 140 cells and the trim's plate drivers added,
-and in one CI run they passed the bench's former time-out of 20 minutes (design notes). The faults phase waits
-for the planted bias fault's powerdown runs, 1187 s at tt and 626 s at ss_cold. The trim bench took 150 to
-160 s a corner, with four to six transistor runs each, and the trim_steps bench 1 to 2 s a sample. The
-co-simulated runs took 55 to 61 s for the conversion bench, 50 to 70 s for the stack bench, 64 to 66 s for
-the model bench and 71 to 100 s for the wake bench. An offset sample takes about 20 s, and DRC, LVS
-and extraction of the core take seconds. `make steps` records the step-control comparison behind these times
-in doc/design_notes.rst. Outside CI, `make cross` took 82 minutes beside a CI run, and `make offset_samples`
-27 minutes on 2 cores, both before the logic was co-simulated.
+Five runs put the logic on the kit's transistors, since their figures hold its own current (Simulation of
+the logic, above): the power bench at tt on part 3 (586 s), the powerdown bench at the three corners (306 to
+334 s) and the single bench at tt (313 s). The power run converts twice, as the conversion bench does, and
+misses the 7 minutes aimed at for such a run, which stays in signoff/pending. These runs use a charge
+tolerance of 1e-15 C and ngspice's default solver in place of KLU, which stalled the powerdown run (design
+notes, "Charge tolerance of the transistor runs" and "The transistor runs and KLU"). The co-simulated runs
+took 27 to 37 s for the conversion bench, 25 to 36 s for the stack bench, 48 to 51 s for the model bench, 53
+to 98 s for the wake bench and 48 to 75 s for single_cosim. The trim bench took 93 to 108 s a corner, the
+offset bench 26 to 46 s a sample, and bias_off and the trim_steps bench a few seconds a run. The faults
+phase is set by the core fault's rebuild and linearity run (286 s). DRC, LVS and extraction of the core take
+seconds. `make steps` records the step-control comparison of the co-simulated benches in
+doc/design_notes.rst. Outside CI, `make cosim_check` took about 22 minutes on 8 cores, `make cross` 82
+minutes beside a CI run and `make offset_samples` 27 minutes on 2 cores, the last two before the logic was
+co-simulated.
 
 ## Notes
 
