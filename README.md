@@ -172,6 +172,7 @@ the front end as schematics and the core extracted.
 | powerdown_ratio | at most 0.1 of the running current | 0.022 (21.0 nA against 0.97 uA) | ff_hot | powerdown |
 | wake_error | within 1 LSB | -0.13 LSB, code 194 for 0.910 V, at every corner | each corner | wake |
 | single_error | within 1 LSB | +0.13 LSB, code 62 for 0.290 V, at every corner | each corner | single_cosim |
+| single_error_transistors | within 1 LSB | +0.13 LSB, code 62, the logic on transistors | tt | single |
 | single_energy | at most 2 nJ | 1.53 nJ | tt | single |
 | power_10sps (goal) | at most 30 nW | 25.1 nW | tt | single |
 
