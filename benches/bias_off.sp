@@ -32,7 +32,6 @@ set num_threads=1
 tran 1u 800u
 
 * running, then powered down
-meas tran vbn_on find v(vbn) at=19u
 meas tran irun avg i(vpreamp) from=15u to=19u
 meas tran vbn_off find v(vbn) at=700u
 meas tran vr_off find v(vr) at=700u

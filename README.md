@@ -309,11 +309,12 @@ bench at tt fails while that record differs from what it finds.
 
 ## Run times
 
-A run of `.ci/run` on a fresh clone with an empty HOME took 1239 s (20.7 minutes) on 8 cores and ended with
-SIGNOFF PASS for both configurations, within the 25 minutes aimed at. lux_adc's spec phase took 925 s and its
-faults phase 287 s after it. The 310 tool runs of that CI add up to 7091 s (scripts/run_times.py, which
-`.ci/run` calls with the run folders), so 2 cores would need about 3898 s, 65 minutes, within the 90 aimed
-at. The longest run took 586 s, under the 10 minutes that a run may take on a loaded machine.
+A run of `.ci/run` on a fresh clone of 69ad06a with an empty HOME took 1239 s (20.7 minutes) on 8 cores and
+ended with SIGNOFF PASS for both configurations, within the 25 minutes aimed at. lux_adc's spec phase took
+925 s and its faults phase 287 s after it. The 310 tool runs of that CI add up to 7091 s
+(scripts/run_times.py, which `.ci/run` calls with the run folders), so 2 cores would need about 3898 s,
+65 minutes, within the 90 aimed at. The longest run took 586 s, under the 10 minutes that a run may take on a
+loaded machine.
 
 Five runs put the logic on the kit's transistors, since their figures hold its own current (Simulation of
 the logic, above): the power bench at tt on part 3 (586 s), the powerdown bench at the three corners (306 to
